@@ -1,0 +1,137 @@
+"""Steady-state carrier bench: lands the amplitude by a secant search over the EMF.
+
+Run by signoff as a command bench, in $SIGNOFF_DIR, with the corner's models in
+$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST.
+"""
+
+import argparse
+import itertools
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import efficiency, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "aalder_top.spice"
+PINS = ["rf_p", "rf_n", "vstore", "vload", "0", "pd", "vddl", "vref", "pg"]
+VECTORS = {"rf_p": "v(RF_P)", "rf_n": "v(RF_N)", "i_p": "i(VIP)", "i_n": "i(VIN)", "vstore": "v(VSTORE)", "i_out": "i(VOUT)",
+           "ids_p1": "@n.xdut.xrect.xmp1.nsg13_hv_pmos[ids]", "ids_p2": "@n.xdut.xrect.xmp2.nsg13_hv_pmos[ids]"}
+CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6}, "pce": {"amplitude": 2.0, "iload": 1e-3}, "stress": {"amplitude": 3.0, "iload": 0.0}}
+CARRIER_HZ = 13.56e6
+CYCLES = 20
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd")}
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this through signoff") from None
+
+
+def simulate(setting, params, tag, vectors):
+    """One transient of benches/carrier.sp; returns {name: waveform} for the vectors given."""
+    folder = Path(setting["dir"])
+    deck, data = folder / f"carrier_{tag}.sp", folder / f"carrier_{tag}.dat"
+    probes = " ".join(vectors.values())
+    lines = [f"* carrier run {tag}", f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"', f'.include "{TOP}"',
+             ".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()),
+             f'.include "{ROOT / "benches" / "carrier.sp"}"',
+             ".control", f"save {probes}", "run", f"wrdata {data.name} {probes}", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    data.unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / f"carrier_{tag}.log").write_text(text)
+    if done.returncode != 0 or ERRORS.search(text):
+        raise BenchError(f"ngspice failed in run {tag}; see carrier_{tag}.log")
+    return efficiency.read_wrdata(data, list(vectors))
+
+
+def figures(waves):
+    result = efficiency.conversion(waves, CYCLES)
+    edges = efficiency.whole_cycles(waves["time"], waves["rf_p"] - waves["rf_n"], CYCLES)
+    legs = [efficiency.reverse_charge(waves["time"], waves[name], edges) for name in ("ids_p1", "ids_p2")]
+    result["qrev_pc"] = 1e12 * efficiency.worst(legs, minimum=False)
+    start = np.interp(edges[0], waves["time"], waves["vstore"])
+    result["drift_mv"] = 1e3 * (np.interp(edges[-1], waves["time"], waves["vstore"]) - start)
+    return result
+
+
+def search(setting, target, iload, runs=4):
+    """Secant search over the EMF for the target peak of v(RF_P, RF_N)."""
+    period = 1 / CARRIER_HZ
+    emf, rail = target / 15, 0.85 * target
+    tried = []
+    for run in range(runs):
+        params = {"emf": emf, "vst": rail, "iload": iload, "pdv": 0, "tpd": 1e-9, "tstop": 90 * period}
+        result = figures(simulate(setting, params, f"s{run}", VECTORS))
+        tried.append((emf, result["amplitude_v"]))
+        if abs(result["amplitude_v"] - target) <= 0.01 * target:
+            return params, result
+        rail = result["vstore_v"] * target / result["amplitude_v"]
+        if len(tried) == 1:
+            emf = emf * target / tried[0][1]
+        else:
+            (e0, a0), (e1, a1) = tried[-2:]
+            emf = e1 + (target - a1) * (e1 - e0) / (a1 - a0) if a1 != a0 else e1 * target / a1
+    raise BenchError(f"the amplitude missed {target} V within 1% after {runs} runs: {tried}")
+
+
+def stress(setting, params):
+    """Largest voltage across any terminal pair of any device, over the run."""
+    circuits = netlist.subcircuits([setting["netlist"], TOP])
+    devices = netlist.flatten(circuits, "aalder_top", "xdut", PINS)
+    nets = sorted({net for _, _, terminals in devices for net in terminals.values() if net != "0"})
+    waves = simulate(setting, params, "stress", {net: f"v({net})" for net in nets})
+    waves["0"] = np.zeros_like(waves["time"])
+    worst = (-1.0, "", "")
+    for path, model, terminals in devices:
+        for (one, first), (two, second) in itertools.combinations(terminals.items(), 2):
+            if first != second:
+                span = float(np.max(np.abs(waves[first] - waves[second])))
+                worst = max(worst, (span, path, f"{one}-{two}"))
+    return worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("case", choices=sorted(CASES))
+    parser.add_argument("--no-wake", action="store_true", help="skip the case that starts from a PD release")
+    args = parser.parse_args(argv)
+    setting = environment()
+    target, iload = CASES[args.case]["amplitude"], CASES[args.case]["iload"]
+    params, result = search(setting, target, iload)
+    print(f"amplitude_v = {result['amplitude_v']:.5g}")
+    print(f"vstore_v = {result['vstore_v']:.5g}")
+    print(f"vce_pct = {result['vce_pct']:.5g}")
+    print(f"pce_pct = {result['pce_pct']:.5g}")
+    print(f"qrev_pc = {result['qrev_pc']:.5g}")
+    print(f"drift_mv = {result['drift_mv']:.5g}")
+    if args.case == "stress":
+        span, path, pair = stress(setting, params | {"tstop": 60 / CARRIER_HZ})
+        print(f"vmax_v = {span:.5g}")
+        print(f"* set by {path}, {pair}")
+    elif not args.no_wake:
+        wake = params | {"pdv": float(setting["vdd"]), "tpd": 2e-6, "tstop": 2e-6 + 600 / CARRIER_HZ}
+        result = figures(simulate(setting, wake, "wake", VECTORS))
+        print(f"wake_amplitude_v = {result['amplitude_v']:.5g}")
+        print(f"wake_{args.case}_pct = {result[args.case + '_pct']:.5g}")
+        print(f"wake_qrev_pc = {result['qrev_pc']:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, efficiency.WaveformError, netlist.NetlistError) as error:
+        print(f"carrier bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

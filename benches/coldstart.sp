@@ -1,0 +1,47 @@
+AALDER cold start from an empty rail
+.include ../cells/aalder_top.spice
+
+* The EMF ramps so that the tank goes from 1.5 V peak at 2 V/ms. The gain of
+* 15 from EMF to pins was read from the vce bench at tt. The amplitude is
+* measured at the pins, so the gain only sets the ramp rate.
+.param gain=15 start=1.5 rate=2e3
+
+* COIL, Q = 20 AT 13.56 MHZ
+BEMF EA RFN_C v = (start + rate*time)/gain * sin(2*pi*13.56e6*time)
+RCOIL EA EC 4.3
+LCOIL EC RF_P 1u
+CTUNE RF_P RFN_C 128p
+VIN RFN_C RF_N 0
+RBP RF_P 0 100meg
+RBN RF_N 0 100meg
+
+* STORAGE, QUIESCENT LOAD ONLY
+CST VSTORE 0 1n
+CVL VLOAD 0 100p
+
+* VDDL ABSENT DURING A COLD START
+VDDL VDDL 0 0
+RPD PD 0 1k
+VREFS REFS 0 0.6
+RREF REFS VREF 10k
+
+XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
+.tran 1n 450u 0 1n uic
+
+.control
+save v(RF_P) v(RF_N) v(VSTORE) v(PG) v(xdut.READY) v(VLOAD)
+stop when v(PG) > 1.0
+run
+let vd = v(RF_P) - v(RF_N)
+let rdiff = v(xdut.READY) - 0.5*v(VSTORE)
+meas tran tpg when v(PG)=1.0 rise=1
+meas tran tready when rdiff=0 rise=1
+meas tran vrail_ready_v find v(VSTORE) at=tready
+meas tran vrail_pg_v find v(VSTORE) at=tpg
+let from = tpg - 0.3u
+meas tran vin_pg_v max vd from=$&from to=$&tpg
+meas tran vload_max_v max v(VLOAD) from=0 to=$&from
+let tpg_us = tpg*1e6
+print tpg_us
+.endc
+.end

@@ -1,0 +1,49 @@
+AALDER wake-up from PD release to load switch on
+.include ../cells/aalder_top.spice
+
+* RAIL THROUGH 10 OHM
+VRAIL RS 0 {vrail}
+RRAIL RS VSTORE 10
+CST VSTORE 0 1n
+
+* COIL WITH NO EMF
+LCOIL RF_P RCX 1u
+RCOIL RCX RF_N 4.3
+RBP RF_P 0 100meg
+RBN RF_N 0 100meg
+
+* PD RELEASED AT 40 US
+VDDL VDDL 0 {vdd}
+VPD PDS 0 pwl(0 {vdd} 40u {vdd} 40.005u 0)
+RPD PDS PD 1k
+VREFS REFS 0 0.6
+RREF REFS VREF 10k
+
+* LOAD, 100 PF AND 100 UA
+CVL VLOAD 0 100p
+RVL VLOAD 0 {vrail/100u}
+
+XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
+.tran 5n 70u
+
+.control
+run
+let pdh = v(xdut.PDH) - 0.5*v(VSTORE)
+let ready = v(xdut.READY) - 0.5*v(VSTORE)
+let pg = v(PG) - 0.5*v(VSTORE)
+let on = v(VLOAD) - 0.9*v(VSTORE)
+let pdd = v(PD) - 0.5*v(VDDL)
+meas tran tpd when pdd=0 fall=1
+meas tran tpdh when pdh=0 fall=1 from=40u
+meas tran tready when ready=0 rise=1 from=40u
+meas tran tpg when pg=0 rise=1 from=40u
+meas tran ton when on=0 rise=1 from=40u
+meas tran vload_asleep_v find v(VLOAD) at=39u
+let wake_us = (ton - tpd)*1e6
+let ls_us = (tpdh - tpd)*1e6
+let ready_us = (tready - tpdh)*1e6
+let pg_us = (tpg - tready)*1e6
+let switch_us = (ton - tpg)*1e6
+print wake_us ls_us ready_us pg_us switch_us
+.endc
+.end
