@@ -21,7 +21,11 @@ TOP = ROOT / "cells" / "aalder_top.spice"
 PINS = ["rf_p", "rf_n", "vstore", "vload", "0", "pd", "vddl", "vref", "pg"]
 VECTORS = {"rf_p": "v(RF_P)", "rf_n": "v(RF_N)", "i_p": "i(VIP)", "i_n": "i(VIN)", "vstore": "v(VSTORE)", "i_out": "i(VOUT)",
            "ids_p1": "@n.xdut.xrect.xmp1.nsg13_hv_pmos[ids]", "ids_p2": "@n.xdut.xrect.xmp2.nsg13_hv_pmos[ids]"}
-CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6}, "pce": {"amplitude": 2.0, "iload": 1e-3}, "stress": {"amplitude": 3.0, "iload": 0.0}}
+# First guesses of the gain from EMF to pins and of the rail's share of the
+# amplitude, read from runs at tt; the search corrects both.
+CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "gain": 12, "share": 0.89},
+         "pce": {"amplitude": 2.0, "iload": 1e-3, "gain": 6.8, "share": 0.83},
+         "stress": {"amplitude": 3.0, "iload": 0.0, "gain": 14, "share": 0.95}}
 CARRIER_HZ = 13.56e6
 CYCLES = 20
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
@@ -67,10 +71,11 @@ def figures(waves):
     return result
 
 
-def search(setting, target, iload, runs=4):
+def search(setting, case, runs=4):
     """Secant search over the EMF for the target peak of v(RF_P, RF_N)."""
     period = 1 / CARRIER_HZ
-    emf, rail = target / 15, 0.85 * target
+    target, iload = case["amplitude"], case["iload"]
+    emf, rail = target / case["gain"], case["share"] * target
     tried = []
     for run in range(runs):
         params = {"emf": emf, "vst": rail, "iload": iload, "pdv": 0, "tpd": 1e-9, "tstop": 90 * period}
@@ -109,8 +114,7 @@ def main(argv=None):
     parser.add_argument("--no-wake", action="store_true", help="skip the case that starts from a PD release")
     args = parser.parse_args(argv)
     setting = environment()
-    target, iload = CASES[args.case]["amplitude"], CASES[args.case]["iload"]
-    params, result = search(setting, target, iload)
+    params, result = search(setting, CASES[args.case])
     print(f"amplitude_v = {result['amplitude_v']:.5g}")
     print(f"vstore_v = {result['vstore_v']:.5g}")
     print(f"vce_pct = {result['vce_pct']:.5g}")
@@ -122,7 +126,7 @@ def main(argv=None):
         print(f"vmax_v = {span:.5g}")
         print(f"* set by {path}, {pair}")
     elif not args.no_wake:
-        wake = params | {"pdv": float(setting["vdd"]), "tpd": 2e-6, "tstop": 2e-6 + 600 / CARRIER_HZ}
+        wake = params | {"pdv": float(setting["vdd"]), "tpd": 2e-6, "tstop": 2e-6 + 400 / CARRIER_HZ}
         result = figures(simulate(setting, wake, "wake", VECTORS))
         print(f"wake_amplitude_v = {result['amplitude_v']:.5g}")
         print(f"wake_{args.case}_pct = {result[args.case + '_pct']:.5g}")

@@ -25,6 +25,7 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 .tran 20n 60u
 
 .control
+save all @n.xdut.xrect.xmp1.nsg13_hv_pmos[ids] @n.xdut.xrect.xmp2.nsg13_hv_pmos[ids]
 run
 let itot = -i(VRAIL) - i(VA_RECT) - i(VA_COLD) - i(VA_GEN) - i(VA_BIAS) - i(VA_DIV) - i(VA_COMP) - i(VA_LS) - i(VA_SW)
 meas tran ipd avg itot from=50u to=60u

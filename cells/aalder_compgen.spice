@@ -12,7 +12,7 @@ XMND NDP NDP VSS VSS sg13_hv_nmos w=2u l=4u
 XMNP VCP NDP VSS VSS sg13_hv_nmos w=2u l=4u                   $ 150 nA out of the PMOS replica and its divider
 
 * NMOS REPLICA
-XMRN VCN VBN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2          $ pass-device length, density of VB about 3 nA/um
+XMRN VCN VBN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8          $ pass-device length, VB at about 1 nA/um
 XR1N1 VCN RN1 VSS rhigh w=0.5u l=800u                         $ two units above the tap, three below: w_c = 0.6
 XR1N2 RN1 VBN VSS rhigh w=0.5u l=800u
 XR2N1 VBN RN2 VSS rhigh w=0.5u l=800u
@@ -22,7 +22,7 @@ XCDN VCN VSS cap_cmim w=70u l=70u                             $ 7 pF against the
 Cw_vcn VCN VSS 20f                                            $ wire load
 
 * PMOS REPLICA
-XMRP VCP VBP VSTORE VSTORE sg13_hv_pmos w=20u l=0.4u ng=2
+XMRP VCP VBP VSTORE VSTORE sg13_hv_pmos w=100u l=0.4u ng=10
 XR1P1 VCP RP1 VSS rhigh w=0.5u l=800u
 XR1P2 RP1 VBP VSS rhigh w=0.5u l=800u
 XR2P1 VBP RP2 VSS rhigh w=0.5u l=800u
@@ -32,7 +32,7 @@ XCDP VCP VSTORE cap_cmim w=70u l=70u
 Cw_vcp VCP VSS 20f                                            $ wire load
 
 * START-UP BOOST, NMOS SIDE
-XMSN SNN VBN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2          $ replica copy, takes over near VB - 50 mV
+XMSN SNN VBN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8          $ replica copy, takes over near VB - 50 mV
 XMSNL SNN IBG VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u          $ 25 nA pull-up
 XMSNR SNN READYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u          $ holds the boost off while disabled
 XMBNI BNG SNN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
@@ -41,7 +41,7 @@ XMBN1 BN1 IBG VSTORE VSTORE sg13_hv_pmos w=80u l=4u ng=4      $ 4 uA boost mirro
 XMBN2 VCN BNG BN1 VSTORE sg13_hv_pmos w=2u l=0.4u
 
 * START-UP BOOST, PMOS SIDE
-XMSP SNP VBP VSTORE VSTORE sg13_hv_pmos w=20u l=0.4u ng=2
+XMSP SNP VBP VSTORE VSTORE sg13_hv_pmos w=100u l=0.4u ng=10
 XMSPL SNP NDP VSS VSS sg13_hv_nmos w=0.5u l=4u
 XMSPR SNP READY VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u
 XMBPI BPG SNP VSS VSS sg13_hv_nmos w=0.5u l=0.45u

@@ -1,0 +1,39 @@
+PYTHON ?= /usr/bin/python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG := signoff/aalder.toml
+
+.PHONY: setup chip test pytest signoff bench lock clean
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+setup: $(VENV)/done
+
+# the whole macro at the typical corner
+chip: setup
+	signoff sim $(CONFIG) chip --corner tt
+
+# unit tests, then the whole sign-off
+test: pytest signoff
+
+pytest: setup
+	python3 -m pytest -q tests
+
+signoff: setup
+	cat signoff/pending
+	signoff run $(CONFIG)
+
+# one bench at one corner: make bench BENCH=vce CORNER=ss_cold
+BENCH ?= chip
+CORNER ?= tt
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+AALDER wake-up from a rail that has sagged while asleep
+.include ../cells/aalder_top.spice
+
+* The carrier runs at about 2.0 V peak (gain 12 from the vce bench at tt)
+* while PD is high, so only the passive path feeds the 1 nF store. The rail
+* starts below the level the passive path holds and settles there before PD
+* is released at 30 us, with 100 uA and 100 pF waiting on VLOAD.
+.param gain=12 amplitude=2.0
+
+* COIL, Q = 20 AT 13.56 MHZ
+VEMF EA RF_N sin(0 {amplitude/gain} 13.56e6)
+RCOIL EA EC 4.3
+LCOIL EC RF_P 1u
+CTUNE RF_P RF_N 128p
+RBP RF_P 0 100meg
+RBN RF_N 0 100meg
+
+* STORAGE AND LOAD
+CST VSTORE 0 1n
+CVL VLOAD 0 100p
+RVL VLOAD 0 15k
+
+* PD RELEASED AT 30 US
+VDDL VDDL 0 {vdd}
+VPD PDS 0 pwl(0 {vdd} 30u {vdd} 30.005u 0)
+RPD PDS PD 1k
+VREFS REFS 0 0.6
+RREF REFS VREF 10k
+
+XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
+.ic v(VSTORE)=0.9
+.tran 1n 70u 0 1n
+
+.control
+save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD) v(VDDL)
+run
+let vd = v(RF_P) - v(RF_N)
+let on = v(VLOAD) - 0.9*v(VSTORE)
+let pdd = v(PD) - 0.5*v(VDDL)
+meas tran tpd when pdd=0 fall=1
+meas tran ton when on=0 rise=1 from=30u
+meas tran vrail_asleep_v find v(VSTORE) at=29.9u
+meas tran vin_asleep_v max vd from=28u to=30u
+let wake_us = (ton - tpd)*1e6
+print wake_us
+.endc
+.end

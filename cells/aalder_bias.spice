@@ -1,0 +1,49 @@
+.subckt aalder_bias VSTORE VSS PDH READY IBC IBG
+
+* BETA MULTIPLIER
+XMN1 nbias nbias VSS VSS sg13_hv_nmos w=4u l=4u $ unit device, long for matching and output resistance
+XMN2 pbias nbias degeneration VSS sg13_hv_nmos w=16u l=4u $ four units, weak inversion at 250 nA
+XR1 degeneration VSS VSS rhigh w=0.5u l=13u b=4 $ five legs, 220 kohm for 250 nA a branch at tt
+XMP3 nbias pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ wide for low VSG at ss and -40 C, 2u against rail sensitivity
+XMP4 pbias pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ matches XMP3
+Cw_nbias nbias VSS 5f $ wire load
+Cw_pbias pbias VSS 5f $ wire load
+
+* OUTPUTS
+XMN5 IBC nbias VSS VSS sg13_hv_nmos w=4u l=4u $ one unit, 250 nA
+XMN6 IBG nbias VSS VSS sg13_hv_nmos w=3.2u l=4u $ 0.8 unit, 200 nA
+
+* POWER-DOWN
+XMP7 pdhb PDH VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u $ minimum inverter
+XMN8 pdhb PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter
+XMN9 nbias PDH VSS VSS sg13_hv_nmos w=1u l=0.45u $ short, clears nbias within the PDH edge
+XMP10 pbias pdhb VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ short, clears pbias within the PDH edge
+
+* START-UP
+* The injection is limited by XR3 and not by XMP12, because a PMOS that still conducts
+* at a 0.9 V rail at ss and -40 C would inject tens of uA at 3.0 V and ff.
+XMP11 inject PDH VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u $ minimum series switch
+XMP12 limit armed inject VSTORE sg13_hv_pmos w=2u l=0.4u $ short, conducts near threshold, small gate against rail coupling
+XR3 limit nbias VSS rhigh w=0.5u l=50u b=21 $ 3.6 Mohm, about 0.2 uA of injection at 2.0 V
+XMP13 armed pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ copy of the core current, so injection stops within a microsecond
+XMN14 armed PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
+XC1 armed VSS cap_cmim w=5u l=5u $ 37 fF holds armed low against rail coupling on a ramp
+
+* READY DETECTOR
+XMP15 sense pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ copy of XMP4
+XMN16 sense nbias replica VSS sg13_hv_nmos w=16u l=4u $ replica of XMN2
+XR2 replica VSS VSS rhigh w=0.5u l=13u b=5 $ six legs against five in XR1, trips near 83 % of the core current
+XMN17 sense PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
+XC4 sense VSS cap_cmim w=3u l=3u $ 14 fF holds READY until the start-up overshoot has decayed
+
+* READY LOGIC
+XMP18 readyb sense VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ strong pull-up for a trip point near the rail
+XMP19 readyb armed VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ strong pull-up for a trip point near the rail
+XMN20 readyb sense stack VSS sg13_hv_nmos w=0.5u l=4u $ weak, see XMP18
+XMN21 stack armed VSS VSS sg13_hv_nmos w=0.5u l=4u $ weak, see XMP19
+XC2 VSTORE readyb cap_cmim w=4u l=4u $ 24 fF keeps readyb at the rail while the logic cannot switch
+XMP22 READY readyb VSTORE VSTORE sg13_hv_pmos w=0.5u l=1u $ weaker than XMN23, so READY stays low on a low rail
+XMN23 READY readyb VSS VSS sg13_hv_nmos w=1u l=1u $ see XMP22
+XC3 READY VSS cap_cmim w=4u l=4u $ 24 fF keeps READY low while the logic cannot switch
+
+.ends
