@@ -67,12 +67,18 @@ def figures(waves):
     legs = [efficiency.reverse_charge(waves["time"], waves[name], edges) for name in ("ids_p1", "ids_p2")]
     result["qrev_pc"] = 1e12 * efficiency.worst(legs, minimum=False)
     start = np.interp(edges[0], waves["time"], waves["vstore"])
-    result["drift_mv"] = 1e3 * (np.interp(edges[-1], waves["time"], waves["vstore"]) - start)
+    result["end_v"] = float(np.interp(edges[-1], waves["time"], waves["vstore"]))
+    result["drift_mv"] = 1e3 * (result["end_v"] - start)
     return result
 
 
-def search(setting, case, runs=4):
-    """Secant search over the EMF for the target peak of v(RF_P, RF_N)."""
+def search(setting, case, runs=6):
+    """Secant search over the EMF for the target peak of v(RF_P, RF_N) in steady state.
+
+    A run counts once its amplitude is within 1% of the target and the rail
+    moves by under 0.5% across the window. Each run starts the rail where the
+    last one ended, scaled to the target.
+    """
     period = 1 / CARRIER_HZ
     target, iload = case["amplitude"], case["iload"]
     emf, rail = target / case["gain"], case["share"] * target
@@ -80,16 +86,18 @@ def search(setting, case, runs=4):
     for run in range(runs):
         params = {"emf": emf, "vst": rail, "iload": iload, "pdv": 0, "tpd": 1e-9, "tstop": 90 * period}
         result = figures(simulate(setting, params, f"s{run}", VECTORS))
-        tried.append((emf, result["amplitude_v"]))
-        if abs(result["amplitude_v"] - target) <= 0.01 * target:
+        tried.append((emf, result["amplitude_v"], result["drift_mv"]))
+        steady = abs(result["drift_mv"]) <= 5 * result["vstore_v"]
+        if abs(result["amplitude_v"] - target) <= 0.01 * target and steady:
             return params, result
-        rail = result["vstore_v"] * target / result["amplitude_v"]
-        if len(tried) == 1:
-            emf = emf * target / tried[0][1]
+        rail = result["end_v"] * target / result["amplitude_v"]
+        pairs = [(e, a) for e, a, _ in tried]
+        if len(pairs) == 1 or pairs[-1][1] == pairs[-2][1]:
+            emf = emf * target / pairs[-1][1]
         else:
-            (e0, a0), (e1, a1) = tried[-2:]
-            emf = e1 + (target - a1) * (e1 - e0) / (a1 - a0) if a1 != a0 else e1 * target / a1
-    raise BenchError(f"the amplitude missed {target} V within 1% after {runs} runs: {tried}")
+            (e0, a0), (e1, a1) = pairs[-2:]
+            emf = e1 + (target - a1) * (e1 - e0) / (a1 - a0)
+    raise BenchError(f"no steady run within 1% of {target} V after {runs} runs (emf, amplitude, drift in mV): {tried}")
 
 
 def stress(setting, params):

@@ -1,9 +1,9 @@
 AALDER compensation taps against the rail, carrier off
 .include ../cells/aalder_top.spice
 
-* The rail rests at 1.0 V for 40 us, then ramps to 3.0 V in 400 us, slow
-* beside every settling time of the taps.
-VRAIL RS 0 pwl(0 0 10u 1.0 50u 1.0 450u 3.0)
+* The rail steps through six levels and rests 60 us on each, so that the
+* taps and the floating gates behind R_Q have settled when they are read.
+VRAIL RS 0 pwl(0 0 10u 1.0 70u 1.0 72u 1.2 130u 1.2 132u 1.4 190u 1.4 192u 1.8 250u 1.8 252u 2.0 310u 2.0 312u 3.0 370u 3.0)
 RRAIL RS VSTORE 10
 CST VSTORE 0 1n
 LCOIL RF_P RCX 1u
@@ -16,15 +16,13 @@ VREFS REFS 0 0.6
 RREF REFS VREF 10k
 CVL VLOAD 0 100p
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
-.tran 50n 450u
+.tran 50n 370u
 
 .control
 run
 let vbp = v(VSTORE) - v(xdut.VBP)
 let vcp = v(VSTORE) - v(xdut.VCP)
-let wcn = v(xdut.VBN)/v(xdut.VCN)
-let wcp = vbp/vcp
-foreach point 49u 90u 130u 210u 250u 450u
+foreach point 69u 129u 189u 249u 309u 369u
   meas tran rail find v(VSTORE) at=$point
   meas tran vbn find v(xdut.VBN) at=$point
   meas tran vcn find v(xdut.VCN) at=$point

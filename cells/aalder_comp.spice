@@ -1,0 +1,52 @@
+.subckt aalder_comp INP INN PG VSTORE VSS PDH IBC
+
+* BIAS MIRROR
+XMBIAS IBC IBC VSTORE VSTORE sg13_hv_pmos w=8u l=4u ; 250 nA reference, wide for a low V_SG at a 1.2 V rail
+XMTAIL TAIL IBC VSTORE VSTORE sg13_hv_pmos w=8u l=4u ; 1:1, 250 nA tail
+XMLOAD SECOND IBC VSTORE VSTORE sg13_hv_pmos w=8u l=4u ; 1:1, 250 nA second stage
+XMSENSE ALIVE IBC VSTORE VSTORE sg13_hv_pmos w=1u l=4u ; 1:8, about 30 nA holds ALIVE high
+
+* INPUT PAIR
+* Each well is tied to the common source, so the pair has no body effect at a low rail.
+XMINP MIRROR INP TAIL TAIL sg13_hv_pmos w=80u l=2u ng=8 ; weak inversion, V_SG 0.68 V at ss -40 C, 160 um2 for offset
+XMINN FIRST INN TAIL TAIL sg13_hv_pmos w=80u l=2u ng=8 ; matched to XMINP
+
+* MIRROR LOAD
+XMDIODE MIRROR MIRROR VSS VSS sg13_hv_nmos w=4u l=20u ; long, so its gm and offset stay small against the pair
+XMCOPY FIRST MIRROR VSS VSS sg13_hv_nmos w=4u l=20u ; matched to XMDIODE
+
+* HYSTERESIS
+* While PG is high a tenth of the diode current is diverted, so PG only falls a few mV below the rising trip.
+* The rising trip itself is left unshifted.
+XMSTEAL STEAL MIRROR VSS VSS sg13_hv_nmos w=0.4u l=20u ; a tenth of XMDIODE
+XMSTEALSW MIRROR PG STEAL VSS sg13_hv_nmos w=1u l=0.45u ; switch, negligible drop at 12 nA
+
+* SECOND STAGE
+XMGAIN1 SECOND FIRST VSS VSS sg13_hv_nmos w=4u l=20u ; same density as XMCOPY at twice its current
+XMGAIN2 SECOND FIRST VSS VSS sg13_hv_nmos w=4u l=20u ; second half of the gain device
+
+* BIAS DETECT
+* ALIVE starts low and only rises once IBC carries current, so PG stays low on a rail without bias.
+XMLEAK ALIVE VSS VSS VSS sg13_hv_nmos w=20u l=0.45u ; off, wide so its leakage beats XMSENSE once IBC stops
+XMDEADP DEAD ALIVE VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; logic
+XMDEADN DEAD ALIVE VSS VSS sg13_hv_nmos w=1u l=0.45u ; logic
+
+* OUTPUT NOR
+XMNORP1 NORMID SECOND VSTORE VSTORE sg13_hv_pmos w=2u l=0.4u ; logic, two in series
+XMNORP2 PG DEAD NORMID VSTORE sg13_hv_pmos w=2u l=0.4u ; logic, two in series
+XMNORN1 PG SECOND VSS VSS sg13_hv_nmos w=1u l=0.45u ; logic
+XMNORN2 PG DEAD VSS VSS sg13_hv_nmos w=1u l=0.45u ; logic
+
+* POWER-DOWN
+XMPDHP PDHBAR PDH VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; logic
+XMPDHN PDHBAR PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ; logic
+XMBIASOFF IBC PDHBAR VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; turns every mirror copy off
+XMFIRSTOFF FIRST PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ; holds the gain device off
+XMSECONDOFF SECOND PDHBAR VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; holds PG low
+
+* WIRE LOAD
+Cw_ibc IBC VSS 10f ; wire load
+Cw_tail TAIL VSS 5f ; wire load
+Cw_first FIRST VSS 5f ; wire load
+Cw_second SECOND VSS 5f ; wire load
+.ends
