@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/aalder.toml
 
-.PHONY: setup chip test pytest signoff bench lock clean
+.PHONY: setup chip test pytest signoff bench lock clean plots gensweep leakage
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -37,3 +37,14 @@ lock:
 
 clean:
 	rm -rf build
+
+# datasheet plots, from the chip and vce benches at tt (schematic)
+plots: setup
+	signoff sim $(CONFIG) chip --corner tt
+	signoff sim $(CONFIG) vce --corner tt
+	python3 -m aalder.plots --chip build/signoff/aalder.sim.chip/spec/chip/tt/chip.dat --vce build/signoff/aalder.sim.vce/spec/vce/tt
+
+# runs outside CI, recorded in doc/design_review.rst
+gensweep leakage: setup
+	signoff sim $(CONFIG) $@ --corner ss_cold
+	signoff sim $(CONFIG) $@ --corner ff_hot

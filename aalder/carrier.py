@@ -61,8 +61,8 @@ def simulate(setting, params, tag, vectors):
     return efficiency.read_wrdata(data, list(vectors))
 
 
-def figures(waves):
-    result = efficiency.conversion(waves, CYCLES)
+def figures(waves, power=True):
+    result = efficiency.conversion(waves, CYCLES, power)
     edges = efficiency.whole_cycles(waves["time"], waves["rf_p"] - waves["rf_n"], CYCLES)
     legs = [efficiency.reverse_charge(waves["time"], waves[name], edges) for name in ("ids_p1", "ids_p2")]
     result["qrev_pc"] = 1e12 * efficiency.worst(legs, minimum=False)
@@ -72,32 +72,47 @@ def figures(waves):
     return result
 
 
-def search(setting, case, runs=6):
+def search(setting, case, runs=8):
     """Secant search over the EMF for the target peak of v(RF_P, RF_N) in steady state.
 
     A run counts once its amplitude is within 1% of the target and the rail
-    moves by under 0.5% across the window. Each run starts the rail where the
-    last one ended, scaled to the target.
+    moves by under 0.5% across the window. The rail starts where the last
+    unsteady run ended. The secant step falls back to bisection once the
+    target is bracketed. At ss_cold the amplitude can jump by several percent
+    for a change of EMF under 0.1%, so a bracket narrower than 0.05% ends the
+    search at its nearer end, and the miss is printed.
     """
     period = 1 / CARRIER_HZ
     target, iload = case["amplitude"], case["iload"]
     emf, rail = target / case["gain"], case["share"] * target
-    tried = []
+    tried, low, high = [], None, None
     for run in range(runs):
         params = {"emf": emf, "vst": rail, "iload": iload, "pdv": 0, "tpd": 1e-9, "tstop": 90 * period}
-        result = figures(simulate(setting, params, f"s{run}", VECTORS))
-        tried.append((emf, result["amplitude_v"], result["drift_mv"]))
+        result = figures(simulate(setting, params, f"s{run}", VECTORS), iload > 0)
+        amplitude = result["amplitude_v"]
+        tried.append((params, result))
         steady = abs(result["drift_mv"]) <= 5 * result["vstore_v"]
-        if abs(result["amplitude_v"] - target) <= 0.01 * target and steady:
+        if not steady:
+            rail = result["end_v"] * target / amplitude
+        elif abs(amplitude - target) <= 0.01 * target:
             return params, result
-        rail = result["end_v"] * target / result["amplitude_v"]
-        pairs = [(e, a) for e, a, _ in tried]
-        if len(pairs) == 1 or pairs[-1][1] == pairs[-2][1]:
-            emf = emf * target / pairs[-1][1]
+        if steady and amplitude < target and (low is None or emf > low[0]):
+            low = (emf, amplitude)
+        if steady and amplitude > target and (high is None or emf < high[0]):
+            high = (emf, amplitude)
+        if low and high and high[0] - low[0] < 5e-4 * high[0]:
+            params, result = min(tried, key=lambda pair: abs(pair[1]["amplitude_v"] - target))
+            return params, result
+        if len(tried) == 1 or tried[-1][1]["amplitude_v"] == tried[-2][1]["amplitude_v"]:
+            step = emf * target / amplitude
         else:
-            (e0, a0), (e1, a1) = pairs[-2:]
-            emf = e1 + (target - a1) * (e1 - e0) / (a1 - a0)
-    raise BenchError(f"no steady run within 1% of {target} V after {runs} runs (emf, amplitude, drift in mV): {tried}")
+            (e0, a0), (e1, a1) = [(pair[0]["emf"], pair[1]["amplitude_v"]) for pair in tried[-2:]]
+            step = e1 + (target - a1) * (e1 - e0) / (a1 - a0)
+        if low and high and not low[0] < step < high[0]:
+            step = 0.5 * (low[0] + high[0])
+        emf = step
+    summary = [(round(p["emf"], 6), round(r["amplitude_v"], 4), round(r["drift_mv"], 1)) for p, r in tried]
+    raise BenchError(f"no steady run within 1% of {target} V after {runs} runs (emf, amplitude, drift in mV): {summary}")
 
 
 def stress(setting, params):
@@ -124,9 +139,11 @@ def main(argv=None):
     setting = environment()
     params, result = search(setting, CASES[args.case])
     print(f"amplitude_v = {result['amplitude_v']:.5g}")
+    print(f"amplitude_miss_pct = {100 * (result['amplitude_v'] / CASES[args.case]['amplitude'] - 1):.3g}")
     print(f"vstore_v = {result['vstore_v']:.5g}")
     print(f"vce_pct = {result['vce_pct']:.5g}")
-    print(f"pce_pct = {result['pce_pct']:.5g}")
+    if "pce_pct" in result:
+        print(f"pce_pct = {result['pce_pct']:.5g}")
     print(f"qrev_pc = {result['qrev_pc']:.5g}")
     print(f"drift_mv = {result['drift_mv']:.5g}")
     if args.case == "stress":

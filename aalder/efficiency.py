@@ -77,11 +77,13 @@ def peaks(time, values, edges):
     return np.array([values[(time >= start) & (time <= end)].max() for start, end in zip(edges[:-1], edges[1:])])
 
 
-def conversion(waves, count=20):
+def conversion(waves, count=20, power=True):
     """VCE and PCE over the last whole cycles.
 
     waves holds time, rf_p, rf_n, i_p and i_n (currents into the macro's RF pins),
     vstore and i_out (current out of the VSTORE pin into the storage capacitor and load).
+    Without power, PCE is left out, for a run with no load whose input power is
+    only the quiescent draw.
     """
     time = waves["time"]
     differential = waves["rf_p"] - waves["rf_n"]
@@ -92,13 +94,14 @@ def conversion(waves, count=20):
     if amplitude <= 0:
         raise WaveformError("the carrier has no positive peak")
     rail = integral(time, waves["vstore"], start, end) / span
+    result = {"amplitude_v": amplitude, "vstore_v": rail, "vce_pct": 100 * rail / amplitude, "cycles": count, "window_us": 1e6 * span}
+    if not power:
+        return result
     power_in = (integral(time, waves["rf_p"] * waves["i_p"], start, end) + integral(time, waves["rf_n"] * waves["i_n"], start, end)) / span
     power_out = integral(time, waves["vstore"] * waves["i_out"], start, end) / span
     if power_in <= 0:
         raise WaveformError(f"input power {power_in:.4g} W is not positive")
-    return {"amplitude_v": amplitude, "vstore_v": rail, "vce_pct": 100 * rail / amplitude,
-            "pin_uw": 1e6 * power_in, "pout_uw": 1e6 * power_out, "pce_pct": 100 * power_out / power_in,
-            "cycles": count, "window_us": 1e6 * span}
+    return result | {"pin_uw": 1e6 * power_in, "pout_uw": 1e6 * power_out, "pce_pct": 100 * power_out / power_in}
 
 
 def reverse_charge(time, current, edges):

@@ -29,5 +29,12 @@ RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 
-.ic v(ST)={vst} v(VSTORE)={vst} v(RFP_C)={vst/2} v(RFN_C)={vst/2}
+* PRECHARGE
+* A switch holds the store at vst through the operating point and opens at
+* 1 ns. An .ic on the store let the operating point wander off at some
+* corners and start the run from a negative rail.
+VPRE PRE 0 {vst}
+VPREC PREC 0 pwl(0 1 1n 1 2n 0)
+SPRE PRE ST PREC 0 SWPRE
+.model SWPRE sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .tran 0.5n {tstop} 0 0.5n

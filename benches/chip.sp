@@ -31,16 +31,18 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD)
 run
-let pg = v(PG) - 0.5*v(VSTORE)
-let on = v(VLOAD) - 0.9*v(VSTORE)
-meas tran tpg when pg=0 rise=1
+let pg_mid = v(PG) - 0.5*v(VSTORE)
+let on_mid = v(VLOAD) - 0.9*v(VSTORE)
+meas tran tpg when pg_mid=0 rise=1
 meas tran vload_early_v max v(VLOAD) from=0 to=$&tpg
 meas tran vload_sleep_v find v(VLOAD) at=118u
 meas tran pg_sleep_v find v(PG) at=118u
+meas tran pg_sleep_min_v min v(PG) from=85u to=119u
 meas tran vrail_off find v(VSTORE) at=90u
 meas tran vrail_back find v(VSTORE) at=110u
-meas tran ton when on=0 rise=1 from=120u
+meas tran ton when on_mid=0 rise=1 from=120u
 meas tran vload_v find v(VLOAD) at=160u
+wrdata chip.dat v(VSTORE) v(VLOAD) v(PG) v(PD)
 let tpg_us = tpg*1e6
 let wake_us = (ton - 120u)*1e6
 let droop_mv = (vrail_off - vrail_back)*1e3

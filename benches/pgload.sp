@@ -34,14 +34,14 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 save v(RF_P) v(RF_N) v(VSTORE) v(PG) v(VLOAD)
 run
 let vd = v(RF_P) - v(RF_N)
-let pg = v(PG) - 0.5*v(VSTORE)
-meas tran tpg when pg=0 rise=1
+let pg_mid = v(PG) - 0.5*v(VSTORE)
+meas tran tpg when pg_mid=0 rise=1
 let from = tpg - 0.3u
 meas tran vin_pg_v max vd from=$&from to=$&tpg
 meas tran vrail_min_v min v(VSTORE) from=$&tpg to=300u
 meas tran vload_end_v find v(VLOAD) at=300u
 meas tran vin_end_v max vd from=299.7u to=300u
-let high = pg gt 0
+let high = pg_mid gt 0
 let count = length(high)
 let steps = high[1,count-1] - high[0,count-2]
 let ups = steps gt 0

@@ -28,17 +28,21 @@ VREFS REFS 0 0.6
 RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
-.ic v(VSTORE)=0.9
+* PRECHARGE, OPEN AFTER 1 NS
+VPRE PRE 0 0.9
+VPREC PREC 0 pwl(0 1 1n 1 2n 0)
+SPRE PRE VSTORE PREC 0 SWPRE
+.model SWPRE sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .tran 1n 70u 0 1n
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD) v(VDDL)
 run
 let vd = v(RF_P) - v(RF_N)
-let on = v(VLOAD) - 0.9*v(VSTORE)
+let on_mid = v(VLOAD) - 0.9*v(VSTORE)
 let pdd = v(PD) - 0.5*v(VDDL)
 meas tran tpd when pdd=0 fall=1
-meas tran ton when on=0 rise=1 from=30u
+meas tran ton when on_mid=0 rise=1 from=30u
 meas tran vrail_asleep_v find v(VSTORE) at=29.9u
 meas tran vin_asleep_v max vd from=28u to=30u
 let wake_us = (ton - tpd)*1e6

@@ -28,16 +28,16 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 
 .control
 run
-let pdh = v(xdut.PDH) - 0.5*v(VSTORE)
-let ready = v(xdut.READY) - 0.5*v(VSTORE)
-let pg = v(PG) - 0.5*v(VSTORE)
-let on = v(VLOAD) - 0.9*v(VSTORE)
+let pdh_mid = v(xdut.PDH) - 0.5*v(VSTORE)
+let ready_mid = v(xdut.READY) - 0.5*v(VSTORE)
+let pg_mid = v(PG) - 0.5*v(VSTORE)
+let on_mid = v(VLOAD) - 0.9*v(VSTORE)
 let pdd = v(PD) - 0.5*v(VDDL)
 meas tran tpd when pdd=0 fall=1
-meas tran tpdh when pdh=0 fall=1 from=40u
-meas tran tready when ready=0 rise=1 from=40u
-meas tran tpg when pg=0 rise=1 from=40u
-meas tran ton when on=0 rise=1 from=40u
+meas tran tpdh when pdh_mid=0 fall=1 from=40u
+meas tran tready when ready_mid=0 rise=1 from=40u
+meas tran tpg when pg_mid=0 rise=1 from=40u
+meas tran ton when on_mid=0 rise=1 from=40u
 meas tran vload_asleep_v find v(VLOAD) at=39u
 let wake_us = (ton - tpd)*1e6
 let ls_us = (tpdh - tpd)*1e6

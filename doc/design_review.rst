@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each row below is a failing case that the review
+showed, the fix taken into the plan, and the bench or run that covers it. The
+second table holds the cases of a second reading of the plan, checked against
+the first whole circuit. Every figure names its run. All of them come from
+schematic netlists (kit devices, estimated wire loads, junction areas from the
+kit's MOS subcircuits); nothing here is extracted yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - DR-1
+     - A two-replica stack puts VCN at 1.4 to 1.7 V at ss, -40 C, above the
+       1.15 to 1.5 V rails of the efficiency and cold-start rows.
+     - Blocks compensation at ss_cold.
+     - One replica per side with a 2:3 rhigh ratio from drain to gate, so
+       w_c = 0.6 and VCN = VBN / 0.6.
+     - ``make gensweep`` (staircase of the rail, 60 us a step) at ss_cold and
+       ff_hot. The NMOS side holds VBN / VCN at 0.60 to 0.64 from 1.0 to
+       3.0 V, with VCN at most 0.89 V at ss_cold. The PMOS side holds 0.6 in
+       steady state, but after a 1 V rail step it is still 0.1 to 0.35 V off
+       60 us later (see doc/failures.md). The vce row at ss_cold is run in CI.
+   * - DR-2
+     - A reverse-biased pseudo-resistor leaves every release, rail step and
+       carrier loss on the floating gates for milliseconds.
+     - Blocks VCE and PCE after every wake.
+     - R_Q in rhigh from each floating gate to its tap, R_Q C_T near 10 us;
+       the generator pulls its taps to the rails when disabled.
+     - vce and pce print ``wake_vce_pct`` and ``wake_pce_pct``, a case that
+       starts asleep and is released 2 us into the run. At tt they agree with
+       the steady case within 0.3 points.
+   * - DR-3
+     - Cold start at ss, -40 C finishes above 2.0 V peak, since the taps take
+       up to 300 us.
+     - Blocks cold_start at ss_cold.
+     - READY by a 1.05 V rail, a start-up boost in the generator that stops
+       within about 25 mV of the tap, and a 2 V/ms carrier ramp from 1.5 V.
+     - The cold_start row at every corner; coldstart prints the rail at
+       READY. At ss_cold READY came at a 1.08 V rail and PG at 1.63 V peak.
+   * - DR-4
+     - The PMOS pass devices conduct backwards while the opposite RF node is
+       held at 0 V.
+     - Erodes VCE and PCE margin.
+     - The PMOS replica sets the tap at about 1 nA/um, and the benches print
+       the reverse charge per cycle of the worse PMOS leg.
+     - vce and pce print ``qrev_pc``: 10 pC a cycle at 100 uA and 44 pC at
+       1 mA (tt), against 7.4 and 74 pC a cycle delivered to the load.
+   * - DR-5
+     - At V_GS = V_B the bridge's standing current breaks the 10 uA budget.
+     - Blocks iq.
+     - Replica density set so that each leg carries about 2 uA, and a bridge
+       line in the budget.
+     - The iq row. The first cut drew 14.2 uA (10.9 uA in the bridge); with
+       the wider replicas it draws 7.2 uA, 3.8 uA of it in the bridge.
+   * - DR-6
+     - The ramp term of the threshold budget was ten times too small.
+     - Eats the margin of pg_threshold.
+     - The pgth ramp is 1 mV/us to 1.40 V and 0.05 mV/us through the
+       threshold; the input pair runs in weak inversion.
+     - The pg_threshold row, 20 samples at each corner.
+   * - DR-7
+     - At 3.0 V peak, ff, 105 C, a weight of 0.4 drives a floating gate to
+       -0.34 V against a 3.3 V drain.
+     - Breaks the 3.6 V rule.
+     - w_in = 0.28 (1.2 pF of 4.2 pF on the NMOS side).
+     - The device_stress row. At tt the worst pair sees 2.99 V.
+   * - DR-8
+     - Without VDDL, the level shifter's latch may power up with PDH high and
+       hold the macro off.
+     - Deadlocks cold start.
+     - A long PMOS resets the latch whenever VDDL is absent, and two 50 fF
+       capacitors set its power-up state.
+     - coldstart holds VDDL and PD at 0 V at every corner. The lsw bench
+       shows PDH low 20 us after VDDL is removed with the latch forced the
+       wrong way (tt, ss_cold, ff_hot). The cold start with the level
+       shifter's mismatch samples has not been run yet; it is listed in
+       signoff/pending.
+   * - DR-9
+     - The wide PMOS devices on the rail could leak past 1 uA at ff, 105 C.
+     - Blocks pd_current.
+     - Leakage per um taken before sizing, and a load switch sized for
+       50 mV at 1 mA.
+     - ``make leakage`` at ff_hot gave 0.039 nA/um (NMOS, L = 0.45 um) and
+       0.052 nA/um (PMOS, L = 0.4 um) at 3.0 V. The pd_current row at ff_hot
+       gives 0.16 uA, 0.09 uA of it in the bridge.
+   * - DR-10
+     - A carrier loss leaves the bridge as a path from the rail to ground
+       while the floating gates keep their charge.
+     - Shortens the hold-up time.
+     - R_Q returns the gates to their taps within about 30 us.
+     - chip stops the carrier for 20 us during PD and prints the droop:
+       4.8 mV at tt.

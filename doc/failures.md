@@ -1,0 +1,68 @@
+# Design failures
+
+Each entry is a failure met while building the first whole circuit, with its cause and the fix. Figures come from schematic runs at the corner named.
+
+## Bridge standing current broke the quiescent budget
+- Seen: iq at tt drew 14.2 uA, 10.9 uA of it through the bridge legs.
+- Cause: the replicas ran at about 4 nA/um, and each PMOS pass device is 1000 um wide, so every leg carried its PMOS current at V_GS = V_B.
+- Fix: replicas widened to 80 um (NMOS) and 100 um (PMOS), about 1 nA/um. iq fell to 7.2 uA with 3.8 uA in the bridge; VCE at tt stayed at 89.8%.
+
+## The bridge share read zero
+- Seen: the iq bench printed a bridge current of exactly 0.
+- Cause: ngspice keeps no device operating values unless they are saved by name.
+- Fix: the benches save the two PMOS drain currents before the run.
+
+## Operating point started a carrier run from a negative rail
+- Seen: the second run of the vce search at ss_cold began with VSTORE at -0.95 V, so the search never reached a steady state.
+- Cause: with an .ic on the store, the operating point wandered through dynamic gmin stepping and settled on a false solution.
+- Fix: a bench switch holds the store at its start value through the operating point and opens at 1 ns.
+
+## Carrier runs that had not settled were accepted
+- Seen: vce at ss_cold accepted a run whose rail rose by 255 mV across the 20 measured cycles, and printed 75.8%.
+- Cause: the search stopped on amplitude alone.
+- Fix: a run counts only when the rail moves by under 0.5% across the window; the next run starts from the last run's end.
+
+## The generator sweep misread the PMOS tap ratio
+- Seen: a rail ramp of 5 mV/us gave VBP/VCP of 0.78 instead of 0.6.
+- Cause: the ramp charged C_in through R_Q, and that current loaded the tap.
+- Fix: the sweep steps the rail and reads each level after 60 us.
+
+## The PMOS taps recover slowly from a rail step (open)
+- Seen: after a 1 V rail step at ss_cold, VSTORE - VCP is still 0.35 V short of its value 60 us later.
+- Cause: VBP is loaded by both R_Q, whose floating gates are held by C_in to the RF nodes, and the replica's only fast path is through the 7 Mohm divider. The boost watches VBP alone, which is pulled close to its target by R_Q, so it never fires.
+- Fix: none yet. Rail steps this large do not occur in the rows (the store is 1 nF), but the tap needs a lower-impedance drive. Listed in signoff/pending.
+
+## PDH rose during a rail ramp without VDDL
+- Seen: PDH reached 0.8 to 1.12 V on a 20 us rail ramp at every corner, which would cut the bias right where READY is needed.
+- Cause: the weak reset device could not charge its latch node during the ramp while the other side rose freely.
+- Fix: two 50 fF capacitors set the latch's power-up state, and the PMOS on the other side was made weaker. PDH now settles low by a 0.64 V rail at ss_cold.
+
+## READY came late at ss, -40 C
+- Seen: READY rose at a 1.07 to 1.14 V rail at ss_cold.
+- Cause: the injector was too weak near threshold, and the large gate capacitance on the bias lines slowed the start.
+- Fix: shorter and narrower bias devices and a short injector; READY now rises by 0.94 V at ss_cold.
+
+## Start-up overshoot of the bias
+- Seen: up to 70 uA of injection at a high rail, with READY rising during it.
+- Cause: the injector's current grows steeply with V_SG.
+- Fix: a 3.6 Mohm rhigh limits the injection, a copy of the core current arms the stop, and a 14 fF capacitor holds READY through the overshoot.
+
+## READY floated on a low rail
+- Seen: a false READY edge near a 0.66 V rail at ss_cold.
+- Cause: no CMOS gate switches below about 0.6 V, and READY floated near half the rail.
+- Fix: capacitor-held READY nodes and a skewed output inverter.
+
+## Timestep stalls at the power-good flip
+- Seen: with a 0.5 to 2 us step, about one pgth run in fifty stopped with 'timestep too small' as PG flipped.
+- Cause: not found. It needs the comparator's positive feedback; the resistor model, KLU, trap integration and rshunt made no difference.
+- Fix: pgth runs with a 0.2 us step, and 60 runs passed at that step.
+
+## A measured vector hid the PG pin
+- Seen: the chip bench printed PG at -1.07 V during sleep at every corner.
+- Cause: the deck's helper vector for the PG threshold was named pg, and ngspice then read v(PG) as that vector (PG less half the rail).
+- Fix: helper vectors in every bench end in _mid, so no node is shadowed.
+
+## Drain-to-gate stress of the PMOS pass devices
+- Seen: the stress bench at ff_hot, 3.0 V peak, gave 3.63 V from drain to gate of a PMOS pass device, over the 3.6 V rule.
+- Cause: the PMOS gate swings above VSTORE by w_in times the opposite node's swing while its own drain sits near 0 V.
+- Fix: the PMOS input capacitor went from 2.85 to 2.4 pF (w_in 0.28 to 0.25), which gives 3.53 V.
