@@ -25,7 +25,7 @@ VECTORS = {"rf_p": "v(RF_P)", "rf_n": "v(RF_N)", "i_p": "i(VIP)", "i_n": "i(VIN)
 # amplitude, read from runs at tt; the search corrects both.
 CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "gain": 12, "share": 0.89},
          "pce": {"amplitude": 2.0, "iload": 1e-3, "gain": 6.8, "share": 0.83},
-         "stress": {"amplitude": 3.0, "iload": 0.0, "gain": 14, "share": 0.95}}
+         "stress": {"amplitude": 3.0, "iload": 0.0, "gain": 14, "share": 0.95, "unsettled": True}}
 CARRIER_HZ = 13.56e6
 CYCLES = 20
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
@@ -80,7 +80,9 @@ def search(setting, case, runs=8):
     unsteady run ended. The secant step falls back to bisection once the
     target is bracketed. At ss_cold the amplitude can jump by several percent
     for a change of EMF under 0.1%, so a bracket narrower than 0.05% ends the
-    search at its nearer end, and the miss is printed.
+    search at its nearer end, and the miss is printed. The stress case takes
+    its rail as it comes: with no load the rail drifts for hundreds of
+    microseconds, and a rail still above its final value only adds stress.
     """
     period = 1 / CARRIER_HZ
     target, iload = case["amplitude"], case["iload"]
@@ -91,7 +93,7 @@ def search(setting, case, runs=8):
         result = figures(simulate(setting, params, f"s{run}", VECTORS), iload > 0)
         amplitude = result["amplitude_v"]
         tried.append((params, result))
-        steady = abs(result["drift_mv"]) <= 5 * result["vstore_v"]
+        steady = abs(result["drift_mv"]) <= 5 * result["vstore_v"] or case.get("unsettled", False)
         if not steady:
             rail = result["end_v"] * target / amplitude
         elif abs(amplitude - target) <= 0.01 * target:

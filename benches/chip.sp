@@ -26,7 +26,7 @@ VREFS REFS 0 0.6
 RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
-.tran 1n 160u 0 1n uic
+.tran 2n 160u 0 2n uic
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD)

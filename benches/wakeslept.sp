@@ -33,7 +33,7 @@ VPRE PRE 0 0.9
 VPREC PREC 0 pwl(0 1 1n 1 2n 0)
 SPRE PRE VSTORE PREC 0 SWPRE
 .model SWPRE sw vt=0.5 vh=0.1 ron=1 roff=1e12
-.tran 1n 70u 0 1n
+.tran 2n 70u 0 2n
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD) v(VDDL)

@@ -175,3 +175,9 @@ def test_stopped_carrier_fails():
         waves[name] = np.where(late & (waves["time"] < 22 * PERIOD), 0.2, waves[name])
     with pytest.raises(WaveformError, match="steady"):
         efficiency.conversion(waves, 20)
+
+
+def test_without_power_there_is_no_pce():
+    result = efficiency.conversion(divider_waves(), 20, power=False)
+    assert "pce_pct" not in result
+    assert result["amplitude_v"] == pytest.approx(1.6, rel=2e-3)
