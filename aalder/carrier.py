@@ -61,10 +61,20 @@ def simulate(setting, params, tag, vectors):
     return efficiency.read_wrdata(data, list(vectors))
 
 
+def backward(waves, leg):
+    """Current of a PMOS pass device from the rail to its RF node, zero the other way.
+
+    The kit's PSP model gives ids as a magnitude, whichever terminal acts as
+    the drain, so the direction comes from the voltage across the device.
+    """
+    node = waves["rf_p"] if leg == 1 else waves["rf_n"]
+    return np.where(waves["vstore"] > node, waves[f"ids_p{leg}"], 0.0)
+
+
 def figures(waves, power=True):
     result = efficiency.conversion(waves, CYCLES, power)
     edges = efficiency.whole_cycles(waves["time"], waves["rf_p"] - waves["rf_n"], CYCLES)
-    legs = [efficiency.reverse_charge(waves["time"], waves[name], edges) for name in ("ids_p1", "ids_p2")]
+    legs = [efficiency.reverse_charge(waves["time"], backward(waves, leg), edges) for leg in (1, 2)]
     result["qrev_pc"] = 1e12 * efficiency.worst(legs, minimum=False)
     start = np.interp(edges[0], waves["time"], waves["vstore"])
     result["end_v"] = float(np.interp(edges[-1], waves["time"], waves["vstore"]))

@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -42,8 +43,9 @@ def steady(folder, output):
     top.set_ylabel("V")
     top.legend(fontsize=8, ncol=3)
     top.set_title("Last three carrier cycles at 1.8 V peak, 100 uA, tt (vce bench, schematic)")
-    for name, label in (("ids_p1", "PMOS on RF_P"), ("ids_p2", "PMOS on RF_N")):
-        bottom.plot(time, 1e3 * waves[name][keep], label=label, linewidth=1)
+    for leg, node, label in ((1, "rf_p", "PMOS on RF_P"), (2, "rf_n", "PMOS on RF_N")):
+        signed = np.where(waves["vstore"] > waves[node], 1, -1) * waves[f"ids_p{leg}"]
+        bottom.plot(time, 1e3 * signed[keep], label=label, linewidth=1)
     bottom.set_ylabel("mA, rail to RF > 0")
     bottom.set_xlabel("time (ns)")
     bottom.legend(fontsize=8, ncol=2)

@@ -3,7 +3,7 @@
 * HIGH SIDE, DIODE-CONNECTED
 * The wells sit at VSTORE. A cross-coupled pair here would crowbar the rail
 * while the coil shorts RF_P to RF_N at DC, so each device is a diode.
-XMDP VSTORE VSTORE RF_P VSTORE sg13_hv_pmos w=100u l=0.4u ng=10   $ 1.15 V rail at 2.0 V peak, ss, -40 C
+XMDP VSTORE VSTORE RF_P VSTORE sg13_hv_pmos w=100u l=0.4u ng=10   $ lifts an empty rail past READY at ss, -40 C
 XMDN VSTORE VSTORE RF_N VSTORE sg13_hv_pmos w=100u l=0.4u ng=10
 
 * LOW SIDE, CROSS-COUPLED

@@ -66,3 +66,8 @@ Each entry is a failure met while building the first whole circuit, with its cau
 - Seen: the stress bench at ff_hot, 3.0 V peak, gave 3.63 V from drain to gate of a PMOS pass device, over the 3.6 V rule.
 - Cause: the PMOS gate swings above VSTORE by w_in times the opposite node's swing while its own drain sits near 0 V.
 - Fix: the PMOS input capacitor went from 2.85 to 2.4 pF (w_in 0.28 to 0.25), which gives 3.53 V.
+
+## Reverse charge counted the forward current
+- Seen: the first plot of the PMOS currents showed 0.9 mA peaks "from the rail" at every RF peak, and the benches printed 10 to 50 pC a cycle of reverse charge.
+- Cause: the kit's PSP model reports ids as a magnitude, whichever terminal acts as the drain, so the sign carried no direction.
+- Fix: the carrier bench takes the direction from the voltage across the device. At tt and 100 uA the reverse charge is 1.5 pC a cycle per leg, against 7.4 pC a cycle delivered to the load.
