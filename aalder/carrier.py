@@ -27,6 +27,7 @@ CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "gain": 12, "share": 0.89},
          "pce": {"amplitude": 2.0, "iload": 1e-3, "gain": 6.8, "share": 0.83},
          "stress": {"amplitude": 3.0, "iload": 0.0, "gain": 14, "share": 0.95, "unsettled": True}}
 CARRIER_HZ = 13.56e6
+STORE_F = 1e-9
 CYCLES = 20
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
 
@@ -82,11 +83,20 @@ def figures(waves, power=True):
     return result
 
 
+def settled_mv(result, iload):
+    """The rail drift across the window that still counts as steady.
+
+    Either 0.5% of the rail, or a net charging current of 2% of the load into
+    the 1 nF store, whichever is larger.
+    """
+    return max(5 * result["vstore_v"], 0.02 * iload * result["window_us"] * 1e-6 / STORE_F * 1e3)
+
+
 def search(setting, case, runs=8):
     """Secant search over the EMF for the target peak of v(RF_P, RF_N) in steady state.
 
     A run counts once its amplitude is within 1% of the target and the rail
-    moves by under 0.5% across the window. The rail starts where the last
+    has settled (settled_mv). The rail starts where the last
     unsteady run ended. The secant step falls back to bisection once the
     target is bracketed. At ss_cold the amplitude can jump by several percent
     for a change of EMF under 0.1%, so a bracket narrower than 0.05% ends the
@@ -103,7 +113,7 @@ def search(setting, case, runs=8):
         result = figures(simulate(setting, params, f"s{run}", VECTORS), iload > 0)
         amplitude = result["amplitude_v"]
         tried.append((params, result))
-        steady = abs(result["drift_mv"]) <= 5 * result["vstore_v"] or case.get("unsettled", False)
+        steady = abs(result["drift_mv"]) <= settled_mv(result, iload) or case.get("unsettled", False)
         if not steady:
             rail = result["end_v"] * target / amplitude
         elif abs(amplitude - target) <= 0.01 * target:

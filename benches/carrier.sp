@@ -37,4 +37,8 @@ VPRE PRE 0 {vst}
 VPREC PREC 0 pwl(0 1 1n 1 2n 0)
 SPRE PRE ST PREC 0 SWPRE
 .model SWPRE sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* The operating point of a run that starts asleep with 1 mA drawn failed at tt
+* until it was pointed at the asleep state.
+.nodeset v(xdut.PDH)={pdv > 0 ? vst : 0} v(xdut.READY)={pdv > 0 ? 0 : vst}
 .tran 0.5n {tstop} 0 0.5n

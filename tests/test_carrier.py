@@ -16,3 +16,9 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(carrier.BenchError, match="signoff"):
         carrier.environment()
+
+
+def test_settled_drift_follows_rail_or_load():
+    light = {"vstore_v": 1.6, "window_us": 1.475}
+    assert carrier.settled_mv(light, 100e-6) == pytest.approx(8.0)
+    assert carrier.settled_mv(light, 1e-3) == pytest.approx(29.5)

@@ -71,3 +71,23 @@ Each entry is a failure met while building the first whole circuit, with its cau
 - Seen: the first plot of the PMOS currents showed 0.9 mA peaks "from the rail" at every RF peak, and the benches printed 10 to 50 pC a cycle of reverse charge.
 - Cause: the kit's PSP model reports ids as a magnitude, whichever terminal acts as the drain, so the sign carried no direction.
 - Fix: the carrier bench takes the direction from the voltage across the device. At tt and 100 uA the reverse charge is 1.5 pC a cycle per leg, against 7.4 pC a cycle delivered to the load.
+
+## Timestep stalls returned with the whole macro
+- Seen: the first whole sign-off run lost 7 of 60 pgth runs to 'timestep too small' at a PG flip, rising or falling, with the 0.2 us step that had passed on the comparator and divider alone.
+- Cause: the same stall as above; with the rest of the macro on the rail it came more often.
+- Fix: a 0.1 us step, which passed the sample that had failed, and the falling threshold moved to a bench of its own (pgfall) with no mismatch samples, so the 60 sampled runs cross one flip each.
+
+## PCE never counted as steady
+- Seen: the first whole sign-off run could not finish the pce search at tt; the rail rose by 13 to 15 mV across every window.
+- Cause: at 1 mA the rail settles slowly, and 0.5% of the rail (8 mV) asked for a charge balance within 0.5% of the load current.
+- Fix: a run is steady when the net charging current is within 2% of the load, or the rail moves by under 0.5%, whichever is looser. The charging is counted in the output power.
+
+## Operating point of the asleep start at 1 mA
+- Seen: the pce case that starts asleep stopped at its operating point at tt.
+- Cause: no convergence with PD high and 1 mA drawn.
+- Fix: a .nodeset of PDH and READY at their asleep levels for that case.
+
+## Rows whose decks did not reach VDDL
+- Seen: signoff refused bias_startup and pg_single_rise because their decks never used the corner's vdd.
+- Cause: biasstart drove PDH from an ideal source instead of the level shifter, and pgload holds VDDL absent on purpose.
+- Fix: biasstart now runs the whole macro with PD driven from VDDL, and prints the tap settling after READY too; pg_single_rise gives its reason for an absent VDDL.
