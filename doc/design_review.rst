@@ -7,7 +7,8 @@ showed, the fix taken into the plan, and the bench or run that covers it. The
 second table holds the cases of a second reading of the plan, checked against
 the first whole circuit. Every figure names its run. All of them come from
 schematic netlists (kit devices, estimated wire loads, junction areas from the
-kit's MOS subcircuits); nothing here is extracted yet.
+kit's MOS subcircuits); nothing here is extracted yet. "Sign-off run" means the run of ``make test``
+(``signoff run signoff/aalder.toml``) on the schematic at tt, ss_cold and ff_hot.
 
 First review
 ------------
@@ -39,8 +40,8 @@ First review
      - R_Q in rhigh from each floating gate to its tap, R_Q C_T near 10 us;
        the generator pulls its taps to the rails when disabled.
      - vce and pce print ``wake_vce_pct`` and ``wake_pce_pct``, a case that
-       starts asleep and is released 2 us into the run. At tt they agree with
-       the steady case within 0.3 points.
+       starts asleep and is released 2 us into the run. In the sign-off run
+       they lie within 0.5 points of the steady case at every corner.
    * - DR-3
      - Cold start at ss, -40 C finishes above 2.0 V peak, since the taps take
        up to 300 us.
@@ -48,34 +49,41 @@ First review
      - READY by a 1.05 V rail, a start-up boost in the generator that stops
        within about 25 mV of the tap, and a 2 V/ms carrier ramp from 1.5 V.
      - The cold_start row at every corner; coldstart prints the rail at
-       READY. At ss_cold READY came at a 1.08 V rail and PG at 1.63 V peak.
+       READY, and biasstart the tap settling after READY. In the sign-off
+       run PG rose at 1.62 to 1.65 V peak, and the taps were within 50 mV
+       2.4 / 6.1 / 0.9 us after READY (tt / ss_cold / ff_hot).
    * - DR-4
      - The PMOS pass devices conduct backwards while the opposite RF node is
        held at 0 V.
      - Erodes VCE and PCE margin.
      - The PMOS replica sets the tap at about 1 nA/um, and the benches print
        the reverse charge per cycle of the worse PMOS leg.
-     - vce and pce print ``qrev_pc``: 10 pC a cycle at 100 uA and 44 pC at
-       1 mA (tt), against 7.4 and 74 pC a cycle delivered to the load.
+     - vce and pce print ``qrev_pc``, the backward charge of the worse PMOS
+       leg. In the sign-off run it was 1.0 to 1.5 pC a cycle at 100 uA and
+       1.6 to 3.2 pC at 1 mA, against 7.4 and 74 pC a cycle delivered.
    * - DR-5
      - At V_GS = V_B the bridge's standing current breaks the 10 uA budget.
      - Blocks iq.
      - Replica density set so that each leg carries about 2 uA, and a bridge
        line in the budget.
-     - The iq row. The first cut drew 14.2 uA (10.9 uA in the bridge); with
-       the wider replicas it draws 7.2 uA, 3.8 uA of it in the bridge.
+     - The iq row. The first cut drew 14.2 uA (10.9 uA in the bridge). With
+       the wider replicas the sign-off run gives 6.99 uA, 3.6 uA of it in
+       the bridge.
    * - DR-6
      - The ramp term of the threshold budget was ten times too small.
      - Eats the margin of pg_threshold.
      - The pgth ramp is 1 mV/us to 1.40 V and 0.05 mV/us through the
        threshold; the input pair runs in weak inversion.
-     - The pg_threshold row, 20 samples at each corner.
+     - The pg_threshold row, 20 samples at each corner: 1.498 to 1.512 V in
+       the sign-off run, against 1.44 to 1.56 V.
    * - DR-7
      - At 3.0 V peak, ff, 105 C, a weight of 0.4 drives a floating gate to
        -0.34 V against a 3.3 V drain.
      - Breaks the 3.6 V rule.
-     - w_in = 0.28 (1.2 pF of 4.2 pF on the NMOS side).
-     - The device_stress row. At tt the worst pair sees 2.99 V.
+     - w_in = 0.28 on the NMOS side. The PMOS gate rises above VSTORE
+       while its drain is near 0 V, so its weight is 0.25.
+     - The device_stress row: 3.36 / 3.20 / 3.53 V in the sign-off run. With
+       0.28 on the PMOS side too, ff_hot gave 3.63 V.
    * - DR-8
      - Without VDDL, the level shifter's latch may power up with PDH high and
        hold the macro off.
@@ -100,5 +108,63 @@ First review
        while the floating gates keep their charge.
      - Shortens the hold-up time.
      - R_Q returns the gates to their taps within about 30 us.
-     - chip stops the carrier for 20 us during PD and prints the droop:
-       4.8 mV at tt.
+     - chip stops the carrier for 20 us during PD and prints the droop: 4.0
+       / 3.8 / 104 mV in the sign-off run.
+
+Second reading
+--------------
+
+A second reading of the plan, with no simulation, raised four cases. Each was
+run on the first whole circuit and is kept as a row of signoff/aalder.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 1
+     - After a sleep of milliseconds the rail sags to what the passive path
+       holds (about 1.15 V at ss, -40 C in the plan), and wake-up then needs
+       tap settling and a recharge on top of the 12.7 us chain.
+     - Could break the 20 us wake-up.
+     - None needed in the circuit. With the taps pulled to the rails the
+       bridge still rectifies well while asleep.
+     - Row wake_from_sleep (bench wakeslept: 2.0 V peak set by the EMF,
+       rail started below its sleeping level, PD released at 30 us, 100 uA
+       and 100 pF waiting on VLOAD). Asleep at 2.0 V peak the rail held 2.14
+       to 2.21 V, well above power-good, and wake-up took 2.8 / 4.1 / 1.7 us
+       in the sign-off run.
+   * - 2
+     - VDDL taken from VLOAD: sleep opens the switch, VDDL collapses, PDH
+       resets low and the macro wakes again.
+     - Sleep cancels itself in the application.
+     - The pin table and the datasheet require VDDL and the PD driver to
+       stay powered through sleep from a supply other than VLOAD.
+     - A documentation fix; no bench can show an application rule.
+   * - 3
+     - No falling threshold was set, so switching a 100 uA load on at the
+       threshold can pull the rail under it and make PG chatter.
+     - Load switching oscillates near 1.5 V.
+     - The divider shorts 3 of its 15 upper units while PG is high, so PG
+       falls at about 1.30 V, between 1.2 V and the 1.4 V rail the switch is
+       sized for.
+     - Rows pg_falling (pgth.vfall_v, 1.2 to 1.4 V) and pg_single_rise
+       (bench pgload: carrier rising slowly past 2.0 V peak with 15 kohm and
+       100 pF on VLOAD, PG must rise exactly once). In the sign-off run PG
+       rose once at every corner, and the rail's lowest point after the load
+       connected was 1.32 to 1.34 V, against a falling threshold of 1.30 V.
+       That margin is thin.
+   * - 4
+     - The whole-circuit row reads VLOAD only at the end, so a switch that
+       closes on a low rail, or a PD that is ignored, still passes.
+     - A main function goes untested.
+     - The chip bench keeps 15 kohm on VLOAD from the start and prints VLOAD
+       before the first PG and 38 us into the PD pulse.
+     - Rows load_held_off and load_off_asleep, both within 0.1 V of 0 V.
+       In the sign-off run VLOAD stayed under 0.7 mV before PG and under
+       0.2 mV in sleep. The lsw bench shows PDH at 3.0 V with VDDL at 1.08 V
+       against a 3.0 V rail at ss_cold.

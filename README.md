@@ -1,0 +1,67 @@
+# AALDER
+
+AALDER is a power-down hard macro on IHP SG13G2 for a wireless-powered sensor chip. It rectifies a 13.56 MHz coil carrier (0.8 to 3.0 V peak) onto a storage rail, holds the sensor load off until the rail is good, and sleeps and wakes on its PD pin.
+
+The bridge is cross-coupled, and each of its four sg13_hv pass devices has a quasi-floating gate. Two cap_cmim inputs drive the gate, one from the opposite RF node and one from a compensation voltage. The compensation voltage comes from a diode-connected replica, so the gate rests at the replica's V_GS and the threshold is cancelled. An rhigh resistor R_Q returns each gate to its tap with a 10 us time constant.
+
+```
+ coil ──RF_P/RF_N──┬── aalder_rect (floating-gate bridge) ──┬── VSTORE ──┬── aalder_loadsw ── VLOAD
+                   └── aalder_coldstart (passive bridge) ───┘            │       EN = PG & READY & !PDH
+        VBN VCN VBP VCP ◄── aalder_compgen ◄── IBG ◄── aalder_bias ── READY
+        VREF ─► aalder_comp ◄── aalder_divider(VSTORE) ──► PG (hysteresis tap back to the divider)
+        PD (VDDL) ─► aalder_ls ─► PDH: cuts bias, comparator, divider and compensation
+```
+
+## Results
+
+The whole macro is transistors at schematic level (kit devices, estimated wire loads, junction areas from the kit's MOS subcircuits). Nothing is drawn yet, so no figure below comes from an extracted layout. The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). The figures come from one run of `make test` (`signoff run signoff/aalder.toml`) on the schematic at all three corners, at the commit that precedes the documents' last update. pg_threshold shows the spread of 20 mismatch samples at each corner. A dash marks a corner that the row does not set, and model_charge_time waits for the model.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| vce | min 65 % | 89.52 | 90.32 | 88.17 | vce |
+| vce_stretch (stretch) | min 80 % | 89.52 | - | - | vce |
+| pce | min 55 % | 79.77 | 81.21 | 77.41 | pce |
+| cold_start | max 2 V | 1.631 | 1.624 | 1.648 | coldstart |
+| pg_threshold | min 1.44, max 1.56 V | 1.499 to 1.511 (20 samples) | 1.5 to 1.512 (20 samples) | 1.498 to 1.509 (20 samples) | pgth |
+| pd_current | max 1 uA | - | - | 0.1649 | pdcurrent |
+| pd_current_stretch (stretch) | max 0.1 uA | 0.07387 | - | - | pdcurrent |
+| wakeup | max 20 us | 2.904 | 5.43 | 2.779 | wakeup |
+| iq | max 10 uA | 6.99 | - | - | iq |
+| device_stress | max 3.6 V | 3.361 | 3.195 | 3.526 | stress |
+| function_tt | min 1.5 V | 1.864 | - | - | chip |
+| function | min 1.5 V | 1.864 | 1.883 | 1.819 | chip |
+| bias_startup | max 10 us | 2.215 | 4.127 | 1.161 | biasstart |
+| model_charge_time | max 15 % | not built | not built | not built | model |
+| load_held_off | min -0.1, max 0.1 V | 0.0005222 | 0.0005217 | 0.0006721 | chip |
+| load_off_asleep | min -0.1, max 0.1 V | 4.925e-07 | -3.283e-07 | 0.0001742 | chip |
+| pg_falling | min 1.2, max 1.4 V | 1.3 | 1.296 | 1.302 | pgfall |
+| pg_single_rise | min 1, max 1 | 1 | 1 | 1 | pgload |
+| wake_from_sleep | max 20 us | 2.775 | 4.086 | 1.729 | wakeslept |
+
+The figures of every row at every corner, with mismatch where a row asks for it, are in the report of `signoff run` (build/signoff/aalder/spec/table.md). What is not met or not built yet is listed in signoff/pending, which CI prints.
+
+## Use
+
+Two commands do everything on a fresh machine, from this folder:
+
+| Command | What it does |
+|---|---|
+| `make chip` | The main job: the whole macro at tt from an empty rail through power-good, load, sleep with a carrier loss, and wake, with its figures |
+| `make test` | The tests: unit tests of the efficiency code, then `signoff run signoff/aalder.toml` whole |
+
+Both make a Python environment in build/venv first (numpy, pytest, matplotlib). `make bench BENCH=vce CORNER=ss_cold` runs one bench at one corner, and `make plots` remakes the plots in doc/img.
+
+## Tools
+
+The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. It runs every bench at the corners of signoff/aalder.limits.toml and holds each figure to the specification. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list.
+
+## Files
+
+| Path | Content |
+|---|---|
+| cells/ | One SPICE subcircuit a block, and aalder_top.spice, the macro |
+| benches/ | ngspice decks, one a bench; carrier.sp is the steady-state carrier bench that aalder/carrier.py drives |
+| aalder/ | The efficiency code, the carrier bench's search, the netlist flattening of the stress bench, and the plots |
+| tests/ | Unit tests; tests/cases holds the inputs written for them |
+| signoff/ | The configuration, the locked limits and the pending list |
+| doc/ | Datasheet, design review, design failures |
