@@ -2,56 +2,56 @@
 
 * ENABLE
 XMRI1 READYB READY VSS VSS sg13_hv_nmos w=0.5u l=0.45u       $ static gate, leakage only
-XMRI2 READYB READY VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u
+XMRI2 READYB READY VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u   $ static gate, leakage only
 
 * REFERENCE MIRROR
 XMPD IBG IBG VSTORE VSTORE sg13_hv_pmos w=4u l=4u             $ 200 nA from the bias, long for matching
 XMPN VCN IBG VSTORE VSTORE sg13_hv_pmos w=3u l=4u             $ 150 nA into the NMOS replica and its divider
 XMPM NDP IBG VSTORE VSTORE sg13_hv_pmos w=3u l=4u             $ 150 nA for the sink of the PMOS side
-XMND NDP NDP VSS VSS sg13_hv_nmos w=2u l=4u
+XMND NDP NDP VSS VSS sg13_hv_nmos w=2u l=4u                   $ diode for the PMOS-side sink, long for matching
 XMNP VCP NDP VSS VSS sg13_hv_nmos w=2u l=4u                   $ 150 nA out of the PMOS replica and its divider
 
 * NMOS REPLICA
 XMRN VCN VBN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8          $ pass-device length, VB at about 1 nA/um
 XR1N1 VCN RN1 VSS rhigh w=0.5u l=800u                         $ two units above the tap, three below: w_c = 0.6
-XR1N2 RN1 VBN VSS rhigh w=0.5u l=800u
-XR2N1 VBN RN2 VSS rhigh w=0.5u l=800u
-XR2N2 RN2 RN3 VSS rhigh w=0.5u l=800u
-XR2N3 RN3 VSS VSS rhigh w=0.5u l=800u
+XR1N2 RN1 VBN VSS rhigh w=0.5u l=800u                         $ unit
+XR2N1 VBN RN2 VSS rhigh w=0.5u l=800u                         $ unit
+XR2N2 RN2 RN3 VSS rhigh w=0.5u l=800u                         $ unit
+XR2N3 RN3 VSS VSS rhigh w=0.5u l=800u                         $ unit, 62 nA through five at tt
 XCDN VCN VSS cap_cmim w=70u l=70u                             $ 7 pF against the second harmonic from both C_c
 Cw_vcn VCN VSS 20f                                            $ wire load
 
 * PMOS REPLICA
-XMRP VCP VBP VSTORE VSTORE sg13_hv_pmos w=100u l=0.4u ng=10
-XR1P1 VCP RP1 VSS rhigh w=0.5u l=800u
-XR1P2 RP1 VBP VSS rhigh w=0.5u l=800u
-XR2P1 VBP RP2 VSS rhigh w=0.5u l=800u
-XR2P2 RP2 RP3 VSS rhigh w=0.5u l=800u
-XR2P3 RP3 VSTORE VSS rhigh w=0.5u l=800u
-XCDP VCP VSTORE cap_cmim w=70u l=70u
+XMRP VCP VBP VSTORE VSTORE sg13_hv_pmos w=100u l=0.4u ng=10   $ pass-device length, VB at about 1 nA/um
+XR1P1 VCP RP1 VSS rhigh w=0.5u l=800u                         $ two units below the tap, three above: w_c = 0.6
+XR1P2 RP1 VBP VSS rhigh w=0.5u l=800u                         $ unit
+XR2P1 VBP RP2 VSS rhigh w=0.5u l=800u                         $ unit
+XR2P2 RP2 RP3 VSS rhigh w=0.5u l=800u                         $ unit
+XR2P3 RP3 VSTORE VSS rhigh w=0.5u l=800u                      $ unit
+XCDP VCP VSTORE cap_cmim w=70u l=70u                          $ 7 pF against the second harmonic from both C_c
 Cw_vcp VCP VSS 20f                                            $ wire load
 
 * START-UP BOOST, NMOS SIDE
 XMSN SNN VBN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8          $ replica copy, takes over near VB - 50 mV
 XMSNL SNN IBG VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u          $ 25 nA pull-up
 XMSNR SNN READYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u          $ holds the boost off while disabled
-XMBNI BNG SNN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMBNJ BNG SNN VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u
+XMBNI BNG SNN VSS VSS sg13_hv_nmos w=0.5u l=0.45u             $ minimum inverter
+XMBNJ BNG SNN VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u        $ minimum inverter
 XMBN1 BN1 IBG VSTORE VSTORE sg13_hv_pmos w=80u l=4u ng=4      $ 4 uA boost mirror
-XMBN2 VCN BNG BN1 VSTORE sg13_hv_pmos w=2u l=0.4u
+XMBN2 VCN BNG BN1 VSTORE sg13_hv_pmos w=2u l=0.4u             $ switch, small drop at 4 uA
 
 * START-UP BOOST, PMOS SIDE
-XMSP SNP VBP VSTORE VSTORE sg13_hv_pmos w=100u l=0.4u ng=10
-XMSPL SNP NDP VSS VSS sg13_hv_nmos w=0.5u l=4u
-XMSPR SNP READY VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u
-XMBPI BPG SNP VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XMBPJ BPG SNP VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u
+XMSP SNP VBP VSTORE VSTORE sg13_hv_pmos w=100u l=0.4u ng=10   $ replica copy, takes over near VB - 50 mV
+XMSPL SNP NDP VSS VSS sg13_hv_nmos w=0.5u l=4u                $ 37 nA pull-down
+XMSPR SNP READY VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u      $ holds the boost off while disabled
+XMBPI BPG SNP VSS VSS sg13_hv_nmos w=0.5u l=0.45u             $ minimum inverter
+XMBPJ BPG SNP VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u        $ minimum inverter
 XMBP1 BP1 NDP VSS VSS sg13_hv_nmos w=40u l=4u ng=4            $ 3 uA boost mirror
-XMBP2 VCP BPG BP1 VSS sg13_hv_nmos w=2u l=0.45u
+XMBP2 VCP BPG BP1 VSS sg13_hv_nmos w=2u l=0.45u               $ switch, small drop at 3 uA
 
 * PULLS WHILE DISABLED
-XMPL1 VBN READYB VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMPL2 VCN READYB VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMPL3 VBP READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u
-XMPL4 VCP READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u
+XMPL1 VBN READYB VSS VSS sg13_hv_nmos w=1u l=0.45u            $ pulls against nothing but leakage
+XMPL2 VCN READYB VSS VSS sg13_hv_nmos w=1u l=0.45u            $ pulls against the 150 nA mirror
+XMPL3 VBP READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u        $ pulls against nothing but leakage
+XMPL4 VCP READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u        $ pulls against the 150 nA sink
 .ends

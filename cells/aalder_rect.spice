@@ -7,10 +7,10 @@ XCCN1 FGN1 VCN cap_cmim w=20u l=85u                          $ 2.55 pF, w_c = 0.
 XRQN1 FGN1 VBN VSS rhigh w=0.5u l=800u                       $ 2.4 Mohm, R_Q C_T = 10 us
 
 * LOW SIDE, RF_N LEG
-XMN2 RF_N FGN2 VSS VSS sg13_hv_nmos w=400u l=0.45u ng=20
-XCIN2 FGN2 RF_P cap_cmim w=20u l=40u
-XCCN2 FGN2 VCN cap_cmim w=20u l=85u
-XRQN2 FGN2 VBN VSS rhigh w=0.5u l=800u
+XMN2 RF_N FGN2 VSS VSS sg13_hv_nmos w=400u l=0.45u ng=20        $ same geometry as XMN1
+XCIN2 FGN2 RF_P cap_cmim w=20u l=40u                            $ same as XCIN1
+XCCN2 FGN2 VCN cap_cmim w=20u l=85u                             $ same as XCCN1
+XRQN2 FGN2 VBN VSS rhigh w=0.5u l=800u                          $ same as XRQN1
 
 * HIGH SIDE, RF_P LEG
 * The PMOS input weight is 0.25, under the NMOS side's 0.28, because the gate
@@ -22,8 +22,8 @@ XCCP1 FGP1 VCP cap_cmim w=20u l=200u                             $ 6 pF, w_c = 0
 XRQP1 FGP1 VBP VSS rhigh w=0.5u l=340u                           $ 1 Mohm, R_Q C_T = 10 us
 
 * HIGH SIDE, RF_N LEG
-XMP2 RF_N FGP2 VSTORE VSTORE sg13_hv_pmos w=1000u l=0.4u ng=50
-XCIP2 FGP2 RF_P cap_cmim w=20u l=80u
-XCCP2 FGP2 VCP cap_cmim w=20u l=200u
-XRQP2 FGP2 VBP VSS rhigh w=0.5u l=340u
+XMP2 RF_N FGP2 VSTORE VSTORE sg13_hv_pmos w=1000u l=0.4u ng=50  $ same geometry as XMP1
+XCIP2 FGP2 RF_P cap_cmim w=20u l=80u                            $ same as XCIP1
+XCCP2 FGP2 VCP cap_cmim w=20u l=200u                            $ same as XCCP1
+XRQP2 FGP2 VBP VSS rhigh w=0.5u l=340u                          $ same as XRQP1
 .ends
