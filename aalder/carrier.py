@@ -1,9 +1,3 @@
-"""Steady-state carrier bench: lands the amplitude by a secant search over the EMF.
-
-Run by signoff as a command bench, in $SIGNOFF_DIR, with the corner's models in
-$SIGNOFF_HEADER and the cells in $SIGNOFF_NETLIST.
-"""
-
 import argparse
 import itertools
 import os
@@ -154,7 +148,7 @@ def stress(setting, params):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="Steady-state carrier bench for signoff")
     parser.add_argument("case", choices=sorted(CASES))
     parser.add_argument("--no-wake", action="store_true", help="skip the case that starts from a PD release")
     args = parser.parse_args(argv)

@@ -1,5 +1,3 @@
-"""Efficiency figures of the rectifier from ngspice wrdata files."""
-
 import math
 from pathlib import Path
 

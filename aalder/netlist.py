@@ -1,5 +1,3 @@
-"""Flat device list of a SPICE hierarchy, with ngspice's names for the nets."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Datasheet plots from the chip and vce runs at tt (make plots)."""
-
 import argparse
 import re
 from pathlib import Path
@@ -56,7 +54,7 @@ def steady(folder, output):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Datasheet plots from the chip and vce runs at tt")
     parser.add_argument("--chip", required=True, help="chip.dat of the chip bench")
     parser.add_argument("--vce", required=True, help="run folder of the vce bench")
     parser.add_argument("--out", default="doc/img")

@@ -21,7 +21,7 @@ VDDL and the logic that drives PD must stay powered throughout sleep, from a sup
 
 ## Operation
 
-From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts once the rail passes about 0.9 V, raises READY, and enables the compensation generator, whose boost brings the taps in within a few microseconds. The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low.
+From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY, which enables the compensation generator. On a 100 us rail ramp READY rose at 0.76 / 0.94 / 0.65 V (tt / ss_cold / ff_hot), and after a PD release the generator's boost brought both taps within 50 mV in 2.4 / 6.1 / 0.9 us (biasstart, sign-off run). The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low.
 
 Power-good has hysteresis. The divider shorts 3 of its 15 upper units while PG is high, so it falls at about 1.30 V. The falling threshold lies between 1.2 V and the rail that the switch is sized for (1.4 V), so connecting a 100 uA load near the threshold does not make PG chatter.
 
