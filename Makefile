@@ -48,3 +48,14 @@ plots: setup
 gensweep leakage: setup
 	signoff sim $(CONFIG) $@ --corner ss_cold
 	signoff sim $(CONFIG) $@ --corner ff_hot
+
+# drawn rectifier core, never committed
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/usr/bin/python3)
+.PHONY: gds layout-plot
+
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/aalder_rect.py build/gds/aalder_rect.gds
+
+layout-plot: gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/aalder_rect.gds doc/img/aalder_rect_layout.png

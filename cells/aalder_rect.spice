@@ -18,7 +18,7 @@ XCCN1_6 FGN1 VCN cap_cmim w=10u l=20u
 XCCN1_7 FGN1 VCN cap_cmim w=10u l=20u
 XCCN1_8 FGN1 VCN cap_cmim w=10u l=20u
 XCCN1_9 FGN1 VCN cap_cmim w=10u l=20u
-XRQN1 FGN1 VBN VSS rhigh w=0.5u l=800u              $ 2.4 Mohm, R_Q C_T = 10 us
+XRQN1 FGN1 VBN VSS rhigh w=0.5u l=66.045u b=11      $ 2.4 Mohm, R_Q C_T = 10 us, 800 um in 12 drawn stripes
 
 * LOW SIDE, RF_N LEG
 XMN2 RF_N FGN2 VSS VSS sg13_hv_nmos w=400u l=0.45u ng=20  $ same geometry as XMN1
@@ -35,7 +35,7 @@ XCCN2_6 FGN2 VCN cap_cmim w=10u l=20u
 XCCN2_7 FGN2 VCN cap_cmim w=10u l=20u
 XCCN2_8 FGN2 VCN cap_cmim w=10u l=20u
 XCCN2_9 FGN2 VCN cap_cmim w=10u l=20u
-XRQN2 FGN2 VBN VSS rhigh w=0.5u l=800u              $ as XRQN1
+XRQN2 FGN2 VBN VSS rhigh w=0.5u l=66.045u b=11      $ as XRQN1
 
 * HIGH SIDE, RF_P LEG
 * The PMOS input weight is 0.25, under the NMOS side's, because the gate
@@ -70,7 +70,7 @@ XCCP1_17 FGP1 VCP cap_cmim w=10u l=20u
 XCCP1_18 FGP1 VCP cap_cmim w=10u l=20u
 XCCP1_19 FGP1 VCP cap_cmim w=10u l=20u
 XCCP1_20 FGP1 VCP cap_cmim w=10u l=20u
-XRQP1 FGP1 VBP VSS rhigh w=0.5u l=340u              $ 1 Mohm, R_Q C_T = 10 us
+XRQP1 FGP1 VBP VSTORE rhigh w=0.5u l=56.1u b=5      $ 1 Mohm, R_Q C_T = 10 us, 340 um in 6 stripes in the PMOS well
 
 * HIGH SIDE, RF_N LEG
 XMP2 RF_N FGP2 VSTORE VSTORE sg13_hv_pmos w=1000u l=0.4u ng=50  $ same geometry as XMP1
@@ -102,5 +102,5 @@ XCCP2_17 FGP2 VCP cap_cmim w=10u l=20u
 XCCP2_18 FGP2 VCP cap_cmim w=10u l=20u
 XCCP2_19 FGP2 VCP cap_cmim w=10u l=20u
 XCCP2_20 FGP2 VCP cap_cmim w=10u l=20u
-XRQP2 FGP2 VBP VSS rhigh w=0.5u l=340u              $ as XRQP1
+XRQP2 FGP2 VBP VSTORE rhigh w=0.5u l=56.1u b=5      $ as XRQP1
 .ends
