@@ -22,9 +22,9 @@ test: pytest signoff
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup extract
 	cat signoff/pending
-	signoff run $(CONFIG)
+	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
 # one bench at one corner: make bench BENCH=vce CORNER=ss_cold
 BENCH ?= chip
@@ -51,11 +51,16 @@ gensweep leakage: setup
 
 # drawn rectifier core, never committed
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/usr/bin/python3)
-.PHONY: gds layout-plot
+.PHONY: gds extract layout-plot
 
 gds:
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/aalder_rect.py build/gds/aalder_rect.gds
+
+# Magic's extraction with the pass devices' fingers merged back, every parasitic capacitor kept
+extract: gds setup
+	signoff extract signoff/aalder_rect.toml aalder_rect
+	python3 -m aalder.fingers build/extracted/aalder_rect.spice build/extracted/aalder_rect_merged.spice
 
 layout-plot: gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/aalder_rect.gds doc/img/aalder_rect_layout.png
