@@ -91,3 +91,13 @@ Each entry is a failure met while building the first whole circuit, with its cau
 - Seen: signoff refused bias_startup and pg_single_rise because their decks never used the corner's vdd.
 - Cause: biasstart drove PDH from an ideal source instead of the level shifter, and pgload holds VDDL absent on purpose.
 - Fix: biasstart now runs the whole macro with PD driven from VDDL, and prints the tap settling after READY too; pg_single_rise gives its reason for an absent VDDL.
+
+## Layout of the rectifier core
+The entries below were met while drawing aalder_rect with layout/aalder_rect.py. Each was found by signoff's DRC or LVS on the drawn core, or by the project's own rules script.
+
+- RF_N shorted to VBN in LVS. The NMOS R_Q bias route on Metal3 overlapped the PMOS leg's RF_N collector by 0.1 um in the shared middle band. The collectors now sit on a 3 um pitch, which leaves the route 1.4 um clear.
+- NWell notches (NW.b). The well was opened around every substrate marker, the pmosHV PCell's own marker included. Openings are now cut only around the dummy units' substrate ties.
+- Contacts and Metal1 too close at the tap ring corners (Cnt.b, M1.b), then merged contact bars (CntB, M1.c1). Tap PCells that meet at a corner crowd each other, and the first fix overlapped the side pieces. The rings are now plain diffusion and Metal1 sides that stop 1.5 um short of each corner.
+- nBuLay notches at the ntap ring corners (NBL.b). Every ntap1 PCell draws its own nBuLay. Each side of the ring now has one continuous nBuLay band.
+- The rules script missed a 0.22 um gap between two wide lines, because the neighbour's own edge shielded its wide copy. The spacing is now measured unshielded, and findings are merged.
+- The passing LU.b case failed at first, because its N+ area ran 2 um past the 19.5 um point. The case was moved so that it tests what its name says.
