@@ -31,8 +31,9 @@ def rect(cell, layer, x1, y1, x2, y2):
     cell.shapes(layout.layer(*LAYER[layer])).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
 
 
-def cuts(cell, layer, x1, y1, x2, y2):
-    size, space, enclosure = CUT[layer]
+def cuts(cell, layer, x1, y1, x2, y2, space=None):
+    size, least, enclosure = CUT[layer]
+    space = space or least
     x1, y1, x2, y2 = x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure
     columns, rows = int((x2 - x1 + space) // (size + space)), int((y2 - y1 + space) // (size + space))
     assert columns > 0 and rows > 0, f"no room for {layer} in {x1, y1, x2, y2}"
@@ -62,6 +63,40 @@ def stack(cell, lower, upper, x, y):
     place(cell, pcell("via_stack", b_layer=lower, t_layer=upper, vn_columns=2, vn_rows=2), x, y)
 
 
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4", "TopMetal1": "TopVia1"}
+
+
+def slab(cell, layers, x1, y1, x2, y2, space=None, around=None):
+    """A box on each layer, with cuts between every two layers that are next to each other in the stack.
+    On the layer named by around, only the parts of the box 0.6 um clear of that layer's shapes, and wide
+    enough for cuts, are drawn."""
+    box = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+    pieces = {}
+    for layer in layers:
+        pieces[layer] = [box]
+        if layer == around:
+            others = db.Region(cell.begin_shapes_rec(layout.layer(*LAYER[layer]))).sized(600)
+            free = [part for polygon in (db.Region(box.to_itype(layout.dbu)) - others).each()
+                    for part in polygon.decompose_trapezoids()]
+            assert all(part.is_box() for part in free), f"{layer} crossings leave more than boxes in {box}"
+            free = [part.bbox().to_dtype(layout.dbu) for part in free]
+            pieces[layer] = [part for part in free if min(part.width(), part.height()) >= 2.0]
+        for part in pieces[layer]:
+            rect(cell, layer, part.left, part.bottom, part.right, part.top)
+
+    # Cuts stay 0.25 um inside, so that the arrays of two slabs that abut keep apart. Long runs take
+    # sparse arrays, since full ones there would add little but extraction time.
+    for lower, upper in zip(layers, layers[1:]):
+        if STACK.index(upper) != STACK.index(lower) + 1:
+            continue
+        for a in pieces[lower]:
+            for b in pieces[upper]:
+                both = a & b
+                if not both.empty() and min(both.width(), both.height()) >= 2.0:
+                    cuts(cell, VIA_BELOW[upper], both.left + 0.25, both.bottom + 0.25, both.right - 0.25, both.top - 0.25, space)
+
+
 def label(cell, layer, text, x, y):
     cell.shapes(layout.layer(LAYER[layer][0], 25)).insert(db.DText(text, snap(x), snap(y)))
 
@@ -75,15 +110,30 @@ DUMMY_GAP = 16.0                  # dummy column pitch, leaves room for the spin
 TAB = 3.0
 BUS = 1.5                         # bottom-plate buses carry the capacitor current only, under 0.5 mA
 COLLECTOR, LINE, LINE_PITCH = 2.0, 3.0, 5.0
-# The RF rails are 5 um of Metal3, the VSTORE ring 5 um of Metal2 and each drain bar 5.5 um of Metal2.
-# The pass devices carry peaks near 10 mA, so no rail sees more than 2 mA/um at a peak or about
-# 0.1 mA/um on average. Every space beside them is at least 1 um, above the 0.24 um wide-metal rule.
-RAIL = 5.0
+# The pass devices carry peaks near 10 mA, so every high-current path is stacked from Metal2 or Metal3
+# up to TopMetal1. The RF rails are 12 um wide from the far NMOS finger to the far PMOS finger. VSTORE
+# runs over the top of its ring and VSS along the bottom of the substrate ring, and both pins sit at the
+# middle, so that the two devices of a side see the same path. With the kit's typical 88 mohm/sq on
+# Metal2 to Metal5, 18 mohm/sq on TopMetal1, 110 mohm/sq on Metal1, 9 ohm a Via1 to Via4 cut and
+# 2.2 ohm a TopVia1 cut, the estimate from each pin to the far finger, with the finger stubs in
+# parallel, is:
+#   RF_P or RF_N to its NMOS    0.25 ohm
+#   RF_P or RF_N to its PMOS    0.41 ohm
+#   VSTORE to either PMOS       0.41 ohm
+#   VSS to either NMOS          0.40 ohm
+# The kit's highest sheet and cut resistances raise these to 0.44 to 0.58 ohm. The PCells' own 0.16 um
+# Metal1 along each 20 um finger is not counted. Every space beside the wide metal is at least 0.6 um.
+RAIL = 5.0                        # RF rails where they only reach the band lines
+RF_STACK = 12.0
+STRAP = 30.0                      # height of the NMOS source straps
+SPARSE = 1.0                      # cut space in long stacked runs
 BAND = 100.0                      # first band line above and below each block centre
 DEVICE_X = -145.0                 # origin of the left pass devices, whose drain bars lie under the RF rails
 BLOCK_GAP = 2 * BAND + 5 * LINE_PITCH
 WELL_X, WELL_Y = 162.5, 90.5      # centre line of the VSTORE ring
 LINK_X, RING_X = 170.0, 183.5
+VSS_INNER = LINK_X + 7.0
+VSS_BOTTOM, VSS_EDGE = -155.0, -BAND - 5 * LINE_PITCH - 4.0
 
 SIDES = {
     "n": dict(device=("nmosHV", "400u", "0.45u", "20"), tap="ptap1", columns=7, inputs=(2, 4), spare=True,
@@ -163,18 +213,20 @@ def device(side):
     rect(cell, "ThickGateOx", oxide.left, oxide.bottom, oxide.right, 21.6)
 
     # drain and source bars
+    # The 0.36 um neck clears the poly end caps. Below it each stub leaves 0.24 um to its neighbours,
+    # just over the 0.22 um wide-metal space.
+    pitch = stripes[1].bbox().center().x * layout.dbu - stripes[0].bbox().center().x * layout.dbu
+    stub = snap(pitch - 0.24)
     for n, stripe in enumerate(stripes):
-        box = stripe.bbox().to_dtype(layout.dbu)
-        centre, end = box.center().x, -6.3 if n % 2 else -11.6
-        rect(cell, "Metal1", box.left, -0.45, box.right, 0.0)
-        rect(cell, "Metal1", centre - 0.18, end, centre + 0.18, -0.4)
+        centre, end = stripe.bbox().to_dtype(layout.dbu).center().x, -6.3 if n % 2 else -11.6
+        rect(cell, "Metal1", centre - 0.18, -0.45, centre + 0.18, 0.0)
+        rect(cell, "Metal1", centre - stub / 2, end, centre + stub / 2, -0.4)
         if n % 2:
-            cuts(cell, "Via1", centre - 0.18, -6.3, centre + 0.18, -1.0)
-        else:
-            cuts(cell, "Via1", centre - 0.18, -10.0, centre + 0.18, -7.5)
+            cuts(cell, "Via1", centre - stub / 2, -6.3, centre + stub / 2, -1.0)
     rect(cell, "Metal2", -0.5, -6.5, span + 0.5, -1.0)
-    rect(cell, "Metal2", -0.5, -10.0, span + 0.5, -7.5)
     rect(cell, "Metal1", -2.0, -11.6, span + 2.0, -7.5)
+    rect(cell, "Metal2", -0.5, -11.5, span + 0.5, -7.5)
+    cuts(cell, "Via1", -0.5, -11.5, span + 0.5, -7.5)
 
     # tap ring, opened on Metal1 where the floating gate leaves
     tap_ring(cell, SIDES[side]["tap"], -2.5, -12.5, span + 2.5, 24.5, (middle - 2.5, middle + 2.5))
@@ -293,14 +345,25 @@ for x, width, net, bottom, top_y in verticals:
             cuts(top, "Via2", x - width / 2, y - LINE / 2, x + width / 2, y + LINE / 2)
 
 # drains to the rails, sources to their supply ring
+SPANS = {side: DEVICES[side][1] for side in SIDES}
+STACK_EDGE = RAIL_X - RAIL / 2 + RF_STACK + 1.75   # inner edge of the supply stacks beside the RF rails
 for side, y in BLOCKS.items():
-    span = DEVICES[side][1]
-    supply = RING_X - 3.0 if side == "n" else WELL_X - RAIL / 2
+    span = SPANS[side]
+    supply, reach = (STACK_EDGE, STRAP / 2) if side == "n" else (WELL_X - RAIL / 2, span / 2 - 0.5)
     for sign in (1, -1):
         rail = -sign * RAIL_X
         cuts(top, "Via2", rail - RAIL / 2, y - span / 2, rail + RAIL / 2, y + span / 2)
         x1, x2 = sorted((sign * (DEVICE_X - 7.5), -sign * supply))
-        rect(top, "Metal2", x1, y - span / 2 + 0.5, x2, y + span / 2 - 0.5)
+        rect(top, "Metal2", x1, y - reach, x2, y + reach)
+
+# wide RF rails, from the far NMOS finger to the far PMOS finger
+# Full via arrays are kept to the ends, where the current changes layer.
+n_end, p_end = SPANS["n"] / 2 + 10.0, BLOCK_GAP - SPANS["p"] / 2 - 10.0
+for sign in (1, -1):
+    x1, x2 = sorted((sign * (RAIL_X - RAIL / 2), sign * (RAIL_X - RAIL / 2 + RF_STACK)))
+    for bottom, top_y, space in ((-SPANS["n"] / 2 - 1.0, n_end, None), (n_end, p_end, SPARSE),
+                                 (p_end, BLOCK_GAP + SPANS["p"] / 2 + 1.0, None)):
+        slab(top, ["Metal3", "Metal4", "Metal5", "TopMetal1"], x1, bottom, x2, top_y, space)
 
 
 def ring(cell, tap, x, y, centre, width):
@@ -326,11 +389,32 @@ top.shapes(layout.layer(*LAYER["NWell"])).insert(well - (db.Region(ties) & well)
 # substrate ring of the core
 ring(top, "ptap1", RING_X, BLOCK_GAP / 2 + BAND + 5 * LINE_PITCH + 12.0, BLOCK_GAP / 2, 6.0)
 
+# VSTORE stacked down the sides to the PMOS sources and over the top of its ring
+well_side = WELL_X - RAIL / 2
+edge_low, edge_high = BLOCK_GAP + WELL_Y - 6.5, BLOCK_GAP + WELL_Y + 6.0
+for sign in (1, -1):
+    x1, x2 = sorted((sign * well_side, sign * (VSS_INNER - 1.75)))
+    slab(top, STACK[1:], x1, BLOCK_GAP - SPANS["p"] / 2 - 5.0, x2, edge_high, around="Metal3")
+for left, right, space in ((-well_side, -20.0, SPARSE), (-20.0, 20.0, None), (20.0, well_side, SPARSE)):
+    slab(top, STACK[1:], left, edge_low, right, edge_high, space, around="Metal3")
+
+# VSS stacked along the bottom of its ring and up the sides to the NMOS sources
+outer = RING_X + 3.0
+for left, right, space in ((-outer, -20.0, SPARSE), (-20.0, 20.0, None), (20.0, outer, SPARSE)):
+    slab(top, STACK[1:], left, VSS_BOTTOM, right, VSS_EDGE, space)
+for sign in (1, -1):
+    x1, x2 = sorted((sign * VSS_INNER, sign * outer))
+    slab(top, STACK[1:], x1, VSS_EDGE, x2, STRAP / 2, SPARSE)
+    x1, x2 = sorted((sign * VSS_INNER, sign * STACK_EDGE))
+    slab(top, STACK[2:], x1, VSS_EDGE, x2, -STRAP / 2, SPARSE, around="Metal3")
+    slab(top, STACK[1:], x1, -STRAP / 2, x2, STRAP / 2, around="Metal3")
+
+
 # PORTS
 label(top, "Metal3", "RF_P", -RAIL_X, 0.0)
 label(top, "Metal3", "RF_N", RAIL_X, 0.0)
-label(top, "Metal2", "VSS", -RING_X, 0.0)
-label(top, "Metal2", "VSTORE", -WELL_X, BLOCK_GAP)
+label(top, "Metal2", "VSS", 0.0, (VSS_BOTTOM + VSS_EDGE) / 2)
+label(top, "Metal2", "VSTORE", 0.0, (edge_low + edge_high) / 2)
 for y, net in lines[1:5]:
     label(top, "Metal2", net, 0.0, y)
 
