@@ -59,7 +59,7 @@ gds:
 
 # Magic's extraction with the pass devices' fingers merged back, every parasitic capacitor kept
 extract: gds setup
-	signoff extract signoff/aalder_rect.toml aalder_rect
+	signoff extract -D merged= signoff/aalder_rect.toml aalder_rect
 	python3 -m aalder.fingers build/extracted/aalder_rect.spice build/extracted/aalder_rect_merged.spice
 
 layout-plot: gds
