@@ -21,7 +21,7 @@ RBN RF_N 0 100meg
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 
 .control
-save v(VSTORE) v(xdut.PDH) v(xdut.READY) v(xdut.VBN) v(xdut.VBP)
+save v(VSTORE) v(xdut.PDH) v(xdut.READY) v(xdut.VBN) v(xdut.VBP) @n.xdut.xbias.xmn5.nsg13_hv_nmos[ids]
 tran 10n 260u 0 50n
 
 * RAMP CASE
@@ -47,6 +47,13 @@ if start_ramp > start_release
   let start_us = 1e6*start_ramp
 end
 print start_us ready_rail_v
+
+* OVERSHOOT OF IBC AFTER THE RELEASE
+let ibc = @n.xdut.xbias.xmn5.nsg13_hv_nmos[ids]
+meas tran ibc_peak max ibc from=pd_release to=259u
+meas tran ibc_end find ibc at=259u
+let release_peak_pct = 100*ibc_peak/ibc_end
+print release_peak_pct
 
 * TAPS WITHIN 50 MV AFTER READY
 let vbp_rail = v(VSTORE) - v(xdut.VBP)

@@ -1,11 +1,12 @@
 AALDER power-good with the sensor load waiting on VLOAD
 .include ../cells/aalder_top.spice
 
-* As coldstart, with a 15 kohm load (100 uA at 1.5 V) and 100 pF on VLOAD.
-* The carrier rises slowly from 1.5 V peak to past 2.0 V peak, so the rail
-* crosses the power-good threshold slowly and the load is switched on near the
-* threshold. Power-good must rise once and stay up.
-.param gain=15 start=1.5 rate=3e3
+* The store starts at 1.25 V, below the falling threshold, and the carrier
+* rises slowly from just under the level that lifts the rail to power-good, so
+* the rail crosses the threshold slowly and the load is switched on near it.
+* VLOAD holds 15 kohm (100 uA at 1.5 V) and the largest capacitance for which
+* the rail stays above the falling threshold. Power-good must rise once.
+.param gain=15 start=1.74 rate=3e3 vpre=1.25 cvl=100p
 
 * COIL, Q = 20 AT 13.56 MHZ
 BEMF EA RFN_C v = (start + rate*time)/gain * sin(2*pi*13.56e6*time)
@@ -18,8 +19,15 @@ RBN RF_N 0 100meg
 
 * STORAGE AND SENSOR LOAD
 CST VSTORE 0 1n
-CVL VLOAD 0 100p
+CVL VLOAD 0 {cvl}
 RVL VLOAD 0 15k
+
+* PRECHARGE
+* The switch holds the store at vpre through the operating point and opens at 1 ns.
+VPRE PRE 0 {vpre}
+VPREC PREC 0 pwl(0 1 1n 1 2n 0)
+SPRE PRE VSTORE PREC 0 SWPRE
+.model SWPRE sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * VDDL ABSENT
 VDDL VDDL 0 0
@@ -28,7 +36,7 @@ VREFS REFS 0 0.6
 RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
-.tran 2n 250u 0 2n uic
+.tran 2n 40u 0 2n
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(PG) v(VLOAD)
@@ -38,14 +46,19 @@ let pg_mid = v(PG) - 0.5*v(VSTORE)
 meas tran tpg when pg_mid=0 rise=1
 let from = tpg - 0.3u
 meas tran vin_pg_v max vd from=$&from to=$&tpg
-meas tran vrail_min_v min v(VSTORE) from=$&tpg to=250u
-meas tran vload_end_v find v(VLOAD) at=250u
-meas tran vin_end_v max vd from=249.7u to=250u
+meas tran vrail_pg_v find v(VSTORE) at=$&tpg
+meas tran vrail_min_v min v(VSTORE) from=$&tpg to=40u
+meas tran vload_end_v find v(VLOAD) at=40u
+
+* The last 5 us must lie above the minimum, or the dip was still going on.
+meas tran vrail_tail_v min v(VSTORE) from=35u to=40u
+let dip_over_mv = 1e3*(vrail_tail_v - vrail_min_v)
+
 let high = pg_mid gt 0
 let count = length(high)
 let steps = high[1,count-1] - high[0,count-2]
 let ups = steps gt 0
 let pg_rises = mean(ups)*length(ups)
-print pg_rises
+print pg_rises dip_over_mv
 .endc
 .end

@@ -29,18 +29,34 @@ XMP13 armed pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ copy of the core curre
 XMN14 armed PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
 XC1 armed VSS cap_cmim w=5u l=5u $ 37 fF holds armed low against rail coupling on a ramp
 
-* READY DETECTOR
-XMP15 sense pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ copy of XMP4
-XMN16 sense nbias replica VSS sg13_hv_nmos w=16u l=4u $ replica of XMN2
+* READY DETECTORS
+* The balance detector checks the core's loop, which holds only once the start-up
+* overshoot has decayed. On a starved rail the loop balances at a lower current,
+* so a level detector checks the current itself too: XMN24 copies what XMN1
+* carries, which the outputs copy, and XMN25 with XR4 solves the core's equation
+* against it, so level rises only once the output current is near its value on
+* a rail that no longer starves the core.
+XMP15 balance pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ copy of XMP4
+XMN16 balance nbias replica VSS sg13_hv_nmos w=16u l=4u $ replica of XMN2
 XR2 replica VSS VSS rhigh w=0.5u l=13u b=5 $ six legs against five in XR1, trips near 83 % of the core current
-XMN17 sense PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
-XC4 sense VSS cap_cmim w=3u l=3u $ 14 fF holds READY until the start-up overshoot has decayed
+XMN17 balance PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
+XC4 balance VSS cap_cmim w=3u l=3u $ 14 fF holds READY until the start-up overshoot has decayed
+XMN24 copy nbias VSS VSS sg13_hv_nmos w=2u l=4u $ half of XMN1
+XMP25 copy copy VSTORE VSTORE sg13_hv_pmos w=8u l=2u $ half of XMP4, same density
+XMP26 copy pdhb VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u $ holds the copies off while asleep
+XMP27 level copy VSTORE VSTORE sg13_hv_pmos w=8u l=2u $ copy of XMP25
+XMN25 level nbias replica2 VSS sg13_hv_nmos w=8u l=4u $ twice XMN24, four units against the half-unit current
+XR4 replica2 VSS VSS rhigh w=0.5u l=13u b=11 $ twelve legs against five in XR1, eleven put READY above 1.05 V at ss -40 C
+XMN28 level PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
+XC5 level VSS cap_cmim w=3u l=3u $ 14 fF, same as XC4
 
 * READY LOGIC
-XMP18 readyb sense VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ strong pull-up for a trip point near the rail
+XMP18 readyb balance VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ strong pull-up for a trip point near the rail
 XMP19 readyb armed VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ strong pull-up for a trip point near the rail
-XMN20 readyb sense stack VSS sg13_hv_nmos w=0.5u l=4u $ weak, see XMP18
-XMN21 stack armed VSS VSS sg13_hv_nmos w=0.5u l=4u $ weak, see XMP19
+XMP29 readyb level VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ strong pull-up for a trip point near the rail
+XMN20 readyb balance stack VSS sg13_hv_nmos w=0.5u l=4u $ weak, see XMP18
+XMN21 stack armed stack2 VSS sg13_hv_nmos w=0.5u l=4u $ weak, see XMP19
+XMN30 stack2 level VSS VSS sg13_hv_nmos w=0.5u l=4u $ weak, see XMP29
 XC2 VSTORE readyb cap_cmim w=4u l=4u $ 24 fF keeps readyb at the rail while the logic cannot switch
 XMP22 READY readyb VSTORE VSTORE sg13_hv_pmos w=0.5u l=1u $ weaker than XMN23, so READY stays low on a low rail
 XMN23 READY readyb VSS VSS sg13_hv_nmos w=1u l=1u $ see XMP22

@@ -4,7 +4,7 @@
 XMBIAS IBC IBC VSTORE VSTORE sg13_hv_pmos w=8u l=4u ; 250 nA reference, wide for a low V_SG at a 1.2 V rail
 XMTAIL TAIL IBC VSTORE VSTORE sg13_hv_pmos w=8u l=4u ; 1:1, 250 nA tail
 XMLOAD SECOND IBC VSTORE VSTORE sg13_hv_pmos w=8u l=4u ; 1:1, 250 nA second stage
-XMSENSE ALIVE IBC VSTORE VSTORE sg13_hv_pmos w=1u l=4u ; 1:8, about 30 nA holds ALIVE high
+XMSENSE ALIVE IBC VSTORE VSTORE sg13_hv_pmos w=8u l=4u ; 1:1, 250 nA into XRALIVE lifts ALIVE near the rail
 
 * INPUT PAIR
 * Each well is tied to the common source, so the pair has no body effect at a low rail.
@@ -26,9 +26,11 @@ XMGAIN1 SECOND FIRST VSS VSS sg13_hv_nmos w=4u l=20u ; same density as XMCOPY at
 XMGAIN2 SECOND FIRST VSS VSS sg13_hv_nmos w=4u l=20u ; second half of the gain device
 
 * BIAS DETECT
-* ALIVE starts low and only rises once IBC carries current, so PG stays low on a rail without bias.
-XMLEAK ALIVE VSS VSS VSS sg13_hv_nmos w=20u l=0.45u ; off, wide so its leakage beats XMSENSE once IBC stops
-XMDEADP DEAD ALIVE VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; logic
+* ALIVE is the sense current times an rhigh resistor, so it stands high only while
+* IBC flows and falls within two microseconds once IBC stops. The bias current
+* is set by rhigh too, so the level holds over process.
+XRALIVE ALIVE VSS VSS rhigh w=0.5u l=100u b=24 ; 8 Mohm, ALIVE within 0.2 V of a 1.6 V rail at ss -40 C
+XMDEADP DEAD ALIVE VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; weak, so DEAD trips with ALIVE near 0.6 V
 XMDEADN DEAD ALIVE VSS VSS sg13_hv_nmos w=1u l=0.45u ; logic
 
 * OUTPUT NOR

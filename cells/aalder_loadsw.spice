@@ -13,8 +13,15 @@ XMNE EN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u                   $ drives the dri
 XMPE EN ENB VSTORE VSTORE sg13_hv_pmos w=2u l=0.4u              $ twice the NMOS for a balanced edge
 
 * GATE DRIVER
-XMND GATE EN VSS VSS sg13_hv_nmos w=2u l=0.45u                  $ pulls the 0.6 pF switch gate down in 20 ns at ss, -40 C
-XMPD GATE EN VSTORE VSTORE sg13_hv_pmos w=4u l=0.4u             $ opens the switch about as fast as XMND closes it
+* The switch is turned on by a limited current, and XCM1 and XCM2 hold VLOAD to a
+* ramp of a few microseconds while the gate rests on its plateau. VLOAD's capacitor
+* is then charged over the ramp rather than shared with the store at once.
+* Turn-off through XMPD stays fast.
+XMND GATE EN SLOW VSS sg13_hv_nmos w=2u l=0.45u                 $ source-degenerated pull-down
+XRG SLOW VSS VSS rhigh w=0.5u l=80u b=6                         $ 1.6 Mohm, about 0.8 uA at a 2.0 V rail
+XMPD GATE EN VSTORE VSTORE sg13_hv_pmos w=4u l=0.4u             $ opens the switch within 20 ns
+XCM1 GATE VLOAD cap_cmim w=18u l=18u                            $ 0.5 pF, VLOAD ramp about 4 us at tt, 9 us at ss -40 C
+XCM2 GATE VLOAD cap_cmim w=18u l=18u                            $ same as XCM1
 Cw_gate GATE VSS 20f                                            $ wire load along the switch fingers
 
 * SWITCH
