@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/aalder.toml
 
-.PHONY: setup chip test pytest signoff bench lock clean plots gensweep leakage
+.PHONY: setup chip test pytest signoff bench lock clean plots gensweep leakage tapstep
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -45,7 +45,7 @@ plots: setup
 	python3 -m aalder.plots --chip build/signoff/aalder.sim.chip/spec/chip/tt/chip.dat --vce build/signoff/aalder.sim.vce/spec/vce/tt
 
 # runs outside CI, recorded in doc/design_review.rst
-gensweep leakage: setup
+gensweep leakage tapstep: setup
 	signoff sim $(CONFIG) $@ --corner ss_cold
 	signoff sim $(CONFIG) $@ --corner ff_hot
 

@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -14,13 +15,23 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "aalder_top.spice"
 PINS = ["rf_p", "rf_n", "vstore", "vload", "0", "pd", "vddl", "vref", "pg"]
 VECTORS = {"rf_p": "v(RF_P)", "rf_n": "v(RF_N)", "i_p": "i(VIP)", "i_n": "i(VIN)", "vstore": "v(VSTORE)", "i_out": "i(VOUT)",
-           "ids_p1": "@n.xdut.xrect.xmp1.nsg13_hv_pmos[ids]", "ids_p2": "@n.xdut.xrect.xmp2.nsg13_hv_pmos[ids]"}
+           "ids_p1": "ids_p1", "ids_p2": "ids_p2"}
+BRIDGE = "xdut.xrect"
+LEGS = {1: "rf_p", 2: "rf_n"}
 # First guesses of the gain from EMF to pins and of the rail's share of the
-# amplitude, read from runs at tt; the search corrects both.
-CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "gain": 12, "share": 0.89},
-         "pce": {"amplitude": 2.0, "iload": 1e-3, "gain": 6.8, "share": 0.83},
-         "stress": {"amplitude": 3.0, "iload": 0.0, "gain": 14, "share": 0.95, "unsettled": True}}
+# amplitude at each corner, read from earlier runs; the search corrects both,
+# and a corner not listed starts from the typical one. The stress case starts
+# its rail high on purpose, since it takes the rail as it comes.
+CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.76, 0.891), "ss_cold": (12.22, 0.909), "ff_hot": (12.51, 0.886)}},
+         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (6.99, 0.807), "ss_cold": (6.81, 0.841), "ff_hot": (6.98, 0.781)}},
+         "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (13.12, 0.95), "ss_cold": (13.36, 0.95), "ff_hot": (13.12, 0.95)},
+                    "unsettled": True}}
 CARRIER_HZ = 13.56e6
+RUN = {"thold": 1e-9, "tramp": 0.0}
+AWAKE = [".nodeset v(xdut.PDH)=0 v(xdut.READY)={vst}"]
+# The asleep start settles with the carrier off for this long: the floating
+# gates follow their taps through R_Q with 5 to 20 us over corners.
+SETTLE_S = 150e-6
 STORE_F = 1e-9
 CYCLES = 20
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
@@ -32,28 +43,119 @@ class BenchError(RuntimeError):
 
 def environment():
     try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd")}
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("header", "netlist", "dir", "vdd", "corner")}
     except KeyError as missing:
         raise BenchError(f"{missing} is not set: run this through signoff") from None
 
 
-def simulate(setting, params, tag, vectors):
-    """One transient of benches/carrier.sp; returns {name: waveform} for the vectors given."""
+def pass_devices(paths, instance=BRIDGE):
+    """{leg: [device paths]} of the PMOS pass devices, found by their nets.
+
+    An extracted core is flat and renumbered, and its fingers may come out as
+    separate devices, so a leg is every sg13_hv_pmos of the bridge whose gate
+    is that leg's floating gate (fgp1, fgp2). Each must join the rail to the
+    leg's RF node.
+    """
+    circuits = netlist.subcircuits(paths)
+    if "aalder_rect" not in circuits:
+        raise BenchError(f"no aalder_rect in {', '.join(str(path) for path in paths)}")
+    ports = circuits["aalder_rect"][0]
+    devices = netlist.flatten(circuits, "aalder_rect", instance, ports)
+    legs = {}
+    for leg, node in LEGS.items():
+        gate = f"{instance}.fgp{leg}"
+        found = [(path, nets) for path, model, nets in devices if model == "sg13_hv_pmos" and nets["g"] == gate]
+        if not found:
+            raise BenchError(f"no sg13_hv_pmos has its gate on {gate}, so leg {leg} can't be read")
+        for path, nets in found:
+            if {nets["d"], nets["s"]} != {node, "vstore"}:
+                raise BenchError(f"{path} has its gate on {gate} but joins {nets['d']} and {nets['s']}, not vstore and {node}")
+        legs[leg] = [path for path, _ in found]
+    return legs
+
+
+def leg_sums(legs):
+    """ngspice lines that add the drain currents of each leg's devices into ids_p1 and ids_p2."""
+    lines = []
+    for leg, paths in legs.items():
+        for index, path in enumerate(paths):
+            current = f"@n.{path}.nsg13_hv_pmos[ids]"
+            lines.append(f"let ids_p{leg} = {current}" if index == 0 else f"let ids_p{leg} = ids_p{leg} + {current}")
+    return lines
+
+
+def deck(setting, params, tag, control, extra=()):
+    """Write carrier_TAG.sp around benches/carrier.sp, run it, and return the log text."""
     folder = Path(setting["dir"])
-    deck, data = folder / f"carrier_{tag}.sp", folder / f"carrier_{tag}.dat"
-    probes = " ".join(vectors.values())
     lines = [f"* carrier run {tag}", f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"', f'.include "{TOP}"',
-             ".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()),
-             f'.include "{ROOT / "benches" / "carrier.sp"}"',
-             ".control", f"save {probes}", "run", f"wrdata {data.name} {probes}", ".endc", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    data.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+             ".param " + " ".join(f"{name}={value:.6g}" for name, value in (RUN | params).items()),
+             f'.include "{ROOT / "benches" / "carrier.sp"}"', *extra, ".control", *control, ".endc", ".end"]
+    (folder / f"carrier_{tag}.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", f"carrier_{tag}.sp"], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"carrier_{tag}.log").write_text(text)
     if done.returncode != 0 or ERRORS.search(text):
         raise BenchError(f"ngspice failed in run {tag}; see carrier_{tag}.log")
+    return text
+
+
+def simulate(setting, params, tag, vectors, legs=None, extra=()):
+    """One transient of benches/carrier.sp; returns {name: waveform} for the vectors given.
+
+    With legs, the pass devices' currents are saved and summed by leg first.
+    extra holds deck lines for the operating point, such as nodesets.
+    """
+    data = Path(setting["dir"]) / f"carrier_{tag}.dat"
+    probes = " ".join(vectors.values())
+    saved = [probe for probe in vectors.values() if not probe.startswith("ids_p")]
+    sums = []
+    if legs:
+        saved += [f"@n.{path}.nsg13_hv_pmos[ids]" for paths in legs.values() for path in paths]
+        sums = leg_sums(legs)
+    data.unlink(missing_ok=True)
+    deck(setting, params, tag, [f"save {' '.join(saved)}", "run", *sums, f"wrdata {data.name} {probes}"], extra)
     return efficiency.read_wrdata(data, list(vectors))
+
+
+def final_voltages(path):
+    """{node: voltage} at the last point of an ASCII raw file, device-internal nodes left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no raw file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        rows = [line.split() for line in lines[lines.index("Values:") + 1:] if line.strip()]
+        if points < 1 or len(rows) != points * count or len(rows[-count]) != 2:
+            raise ValueError
+        last = [float(rows[-count][1])] + [float(row[0]) for row in rows[-count + 1:]]
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ASCII raw file with a complete last point") from None
+    found = {name[2:-1]: value for name, value in zip(names, last) if name.startswith("v(") and "#" not in name}
+    if not all(math.isfinite(value) for value in found.values()):
+        raise BenchError(f"{path}: a node voltage is not finite")
+    if not found:
+        raise BenchError(f"{path}: no node voltages")
+    return found
+
+
+def asleep_start(setting, params):
+    """Nodesets that put the operating point of a run with PD high at its settled asleep state.
+
+    The operating point with PD high on its own failed at ss, 105 C, where the
+    divider string floats at the rail with its foot switch off. A transient
+    with no operating point finds the state instead: PD high, the carrier off
+    and the store ramped up through the precharge switch, until the floating
+    gates have settled.
+    """
+    settle = params | {"emf": 0.0, "pdv": float(setting["vdd"]), "tpd": 1.0, "thold": 1.0, "tramp": 1e-6, "tstop": SETTLE_S}
+    raw = Path(setting["dir"]) / "carrier_asleep.raw"
+    raw.unlink(missing_ok=True)
+    deck(setting, settle, "asleep", [f"tran 10n {SETTLE_S:.6g} {SETTLE_S - 0.2e-6:.6g} 1u uic", "set filetype=ascii", f"write {raw.name}"])
+    return [f".nodeset v({node})={value:.9g}" for node, value in final_voltages(raw).items()]
 
 
 def backward(waves, leg):
@@ -86,7 +188,13 @@ def settled_mv(result, iload):
     return max(5 * result["vstore_v"], 0.02 * iload * result["window_us"] * 1e-6 / STORE_F * 1e3)
 
 
-def search(setting, case, runs=8):
+def first_guess(case, corner):
+    """(EMF, rail) that the search starts from at a corner."""
+    gain, share = case["guess"].get(corner, case["guess"]["tt"])
+    return case["amplitude"] / gain, share * case["amplitude"]
+
+
+def search(setting, case, legs, runs=8):
     """Secant search over the EMF for the target peak of v(RF_P, RF_N) in steady state.
 
     A run counts once its amplitude is within 1% of the target and the rail
@@ -100,11 +208,11 @@ def search(setting, case, runs=8):
     """
     period = 1 / CARRIER_HZ
     target, iload = case["amplitude"], case["iload"]
-    emf, rail = target / case["gain"], case["share"] * target
+    emf, rail = first_guess(case, setting["corner"])
     tried, low, high = [], None, None
     for run in range(runs):
         params = {"emf": emf, "vst": rail, "iload": iload, "pdv": 0, "tpd": 1e-9, "tstop": 90 * period}
-        result = figures(simulate(setting, params, f"s{run}", VECTORS), iload > 0)
+        result = figures(simulate(setting, params, f"s{run}", VECTORS, legs, AWAKE), iload > 0)
         amplitude = result["amplitude_v"]
         tried.append((params, result))
         steady = abs(result["drift_mv"]) <= settled_mv(result, iload) or case.get("unsettled", False)
@@ -136,7 +244,7 @@ def stress(setting, params):
     circuits = netlist.subcircuits([setting["netlist"], TOP])
     devices = netlist.flatten(circuits, "aalder_top", "xdut", PINS)
     nets = sorted({net for _, _, terminals in devices for net in terminals.values() if net != "0"})
-    waves = simulate(setting, params, "stress", {net: f"v({net})" for net in nets})
+    waves = simulate(setting, params, "stress", {net: f"v({net})" for net in nets}, extra=AWAKE)
     waves["0"] = np.zeros_like(waves["time"])
     worst = (-1.0, "", "")
     for path, model, terminals in devices:
@@ -153,7 +261,8 @@ def main(argv=None):
     parser.add_argument("--no-wake", action="store_true", help="skip the case that starts from a PD release")
     args = parser.parse_args(argv)
     setting = environment()
-    params, result = search(setting, CASES[args.case])
+    legs = pass_devices([setting["netlist"]])
+    params, result = search(setting, CASES[args.case], legs)
     print(f"amplitude_v = {result['amplitude_v']:.5g}")
     print(f"amplitude_miss_pct = {100 * (result['amplitude_v'] / CASES[args.case]['amplitude'] - 1):.3g}")
     print(f"vstore_v = {result['vstore_v']:.5g}")
@@ -168,7 +277,7 @@ def main(argv=None):
         print(f"* set by {path}, {pair}")
     elif not args.no_wake:
         wake = params | {"pdv": float(setting["vdd"]), "tpd": 2e-6, "tstop": 2e-6 + 400 / CARRIER_HZ}
-        result = figures(simulate(setting, wake, "wake", VECTORS))
+        result = figures(simulate(setting, wake, "wake", VECTORS, legs, asleep_start(setting, params)))
         print(f"wake_amplitude_v = {result['amplitude_v']:.5g}")
         print(f"wake_{args.case}_pct = {result[args.case + '_pct']:.5g}")
         print(f"wake_qrev_pc = {result['qrev_pc']:.5g}")

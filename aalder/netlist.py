@@ -28,6 +28,8 @@ def subcircuits(paths):
     found = {}
     for path in paths:
         current = None
+        if not Path(path).is_file():
+            raise NetlistError(f"{path}: no such file")
         for card in cards(Path(path).read_text(errors="replace")):
             words = card.split()
             if words[0] == ".subckt":

@@ -15,13 +15,17 @@ CVL VLOAD 0 100p
 * COIL WITH NO EMF
 LCOIL RF_P RCX 1u
 RCOIL RCX RF_N 4.3
+* The tuning capacitor stays across the pins as in the application. Without it
+* biasstart on the extracted core ran for over 10 minutes at ff_hot after the
+* PD pulse, against 15 s with it.
+CTUNE RF_P RF_N 128p
 RBP RF_P 0 100meg
 RBN RF_N 0 100meg
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 
 .control
-save v(VSTORE) v(xdut.PDH) v(xdut.READY) v(xdut.VBN) v(xdut.VBP) @n.xdut.xbias.xmn5.nsg13_hv_nmos[ids]
+save v(VSTORE) v(PG) v(VLOAD) v(xdut.PDH) v(xdut.READY) v(xdut.VBN) v(xdut.VBP) @n.xdut.xbias.xmn5.nsg13_hv_nmos[ids]
 tran 10n 260u 0 50n
 
 * RAMP CASE
@@ -36,6 +40,11 @@ let start_ramp = ready_ramp - rail_cross
 if start_ramp < 0
   let start_ramp = 0
 end
+
+* LOAD HELD OFF UNTIL POWER-GOOD
+let pg_mid = v(PG) - 0.5*v(VSTORE)
+meas tran pg_ramp when pg_mid=0 rise=1 from=rail_live to=150u
+meas tran vload_ramp_v max v(VLOAD) from=0 to=pg_ramp
 
 * RELEASE CASE
 let pdh_mid = v(xdut.PDH) - 0.5*v(VSTORE)

@@ -1,12 +1,7 @@
-* The macro once more, block by block, with an ammeter in each block's rail
-* pin, for the shares of the current. Its nets end in 2 and it shares only
-* VSTORE, the coil and the control sources with the real macro.
+* The macro block by block, wired and loaded as in aalder_top, with an
+* ammeter in each block's rail pin for its share of the current.
 
-LCOIL2 RF_P2 RCX2 1u
-RCOIL2 RCX2 RF_N2 4.3
-RBP2 RF_P2 0 100meg
-RBN2 RF_N2 0 100meg
-
+* RAIL PINS
 VA_RECT VSTORE A_RECT 0
 VA_COLD VSTORE A_COLD 0
 VA_GEN VSTORE A_GEN 0
@@ -16,12 +11,30 @@ VA_COMP VSTORE A_COMP 0
 VA_LS VSTORE A_LS 0
 VA_SW VSTORE A_SW 0
 
-X2RECT RF_P2 RF_N2 A_RECT 0 VBN2 VCN2 VBP2 VCP2 aalder_rect
-X2COLD RF_P2 RF_N2 A_COLD 0 aalder_coldstart
-X2GEN A_GEN 0 READY2 IBG2 VBN2 VCN2 VBP2 VCP2 aalder_compgen
-X2BIAS A_BIAS 0 PDH2 READY2 IBC2 IBG2 aalder_bias
-X2DIV A_DIV 0 PDH2 PG2 VDIV2 aalder_divider
-X2COMP VDIV2 VREF PG2 A_COMP 0 PDH2 IBC2 aalder_comp
-X2LS PD VDDL A_LS 0 PDH2 aalder_ls
-X2SW A_SW VLOAD2 0 PG2 READY2 PDH2 aalder_loadsw
-CVL2 VLOAD2 0 100p
+* RECTIFIER
+XRECT RF_P RF_N A_RECT 0 VBN VCN VBP VCP aalder_rect
+XCOLD RF_P RF_N A_COLD 0 aalder_coldstart
+XGEN A_GEN 0 READY IBG VBN VCN VBP VCP aalder_compgen
+
+* BIAS AND POWER-GOOD
+XBIAS A_BIAS 0 PDH READY IBC IBG aalder_bias
+XDIV A_DIV 0 PDH PG VDIV aalder_divider
+XCOMP VDIV VREF PG A_COMP 0 PDH IBC aalder_comp
+
+* POWER-DOWN AND LOAD
+XLS PD VDDL A_LS 0 PDH aalder_ls
+XSW A_SW VLOAD 0 PG READY PDH aalder_loadsw
+
+* WIRE LOADS
+CW_VBN VBN 0 30f
+CW_VCN VCN 0 60f
+CW_VBP VBP 0 30f
+CW_VCP VCP 0 60f
+CW_PDH PDH 0 20f
+CW_READY READY 0 20f
+CW_PG PG 0 15f
+CW_IBC IBC 0 10f
+CW_IBG IBG 0 10f
+CW_VDIV VDIV 0 5f
+CW_RFP RF_P 0 150f
+CW_RFN RF_N 0 150f

@@ -1,6 +1,6 @@
 * AALDER carrier bench: coil, tank and storage around the macro
 * Included by aalder.carrier after the models, the cells and the run's params
-* (emf, vst, iload, pdv, tpd, tstop), and before the run's own control block.
+* (emf, vst, iload, pdv, tpd, thold, tramp, tstop), and before the run's own control block.
 
 * COIL, Q = 20 AT 13.56 MHZ
 VEMF EA RFN_C sin(0 {emf} 13.56e6)
@@ -31,14 +31,11 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 
 * PRECHARGE
 * A switch holds the store at vst through the operating point and opens at
-* 1 ns. An .ic on the store let the operating point wander off at some
-* corners and start the run from a negative rail.
-VPRE PRE 0 {vst}
-VPREC PREC 0 pwl(0 1 1n 1 2n 0)
+* thold. An .ic on the store let the operating point wander off at some
+* corners and start the run from a negative rail. A run with no operating
+* point ramps the source up over tramp instead.
+VPRE PRE 0 pwl(0 {tramp > 0 ? 0 : vst} {tramp + 1n} {vst})
+VPREC PREC 0 pwl(0 1 {thold} 1 {thold + 1n} 0)
 SPRE PRE ST PREC 0 SWPRE
 .model SWPRE sw vt=0.5 vh=0.1 ron=1 roff=1e12
-
-* The operating point of a run that starts asleep with 1 mA drawn failed at tt
-* until it was pointed at the asleep state.
-.nodeset v(xdut.PDH)={pdv > 0 ? vst : 0} v(xdut.READY)={pdv > 0 ? 0 : vst}
 .tran 0.5n {tstop} 0 0.5n

@@ -2,11 +2,13 @@ AALDER whole macro: cold start, power-good, load, sleep with carrier loss, wake
 .include ../cells/aalder_top.spice
 
 * The EMF is set for about 2.5 V peak at the pins (gain 15 from the vce bench
-* at tt) and stops from 90 to 110 us while the macro sleeps.
+* at tt) and stops from 18 to 38 us while the macro sleeps. PG comes within
+* 7 us at every corner, so VDDL rises at 10 us and PD is high from 14 to 41 us.
+* The run ends 21 us after the release, one microsecond past the wake-up limit.
 .param gain=15 amplitude=2.5
 
 * COIL, Q = 20 AT 13.56 MHZ
-BEMF EA RF_N v = amplitude/gain * sin(2*pi*13.56e6*time) * (time < 90u || time > 110u)
+BEMF EA RF_N v = amplitude/gain * sin(2*pi*13.56e6*time) * (time < 18u || time > 38u)
 RCOIL EA EC 4.3
 LCOIL EC RF_P 1u
 CTUNE RF_P RF_N 128p
@@ -18,15 +20,15 @@ CST VSTORE 0 1n
 CVL VLOAD 0 100p
 RVL VLOAD 0 15k
 
-* VDDL AFTER POWER-GOOD, PD FROM 80 TO 120 US
-VDDLS VDDL 0 pwl(0 0 60u 0 61u {vdd})
-VPD PDS 0 pwl(0 0 80u 0 80.005u {vdd} 120u {vdd} 120.005u 0)
+* VDDL AFTER POWER-GOOD, PD FROM 14 TO 41 US
+VDDLS VDDL 0 pwl(0 0 10u 0 11u {vdd})
+VPD PDS 0 pwl(0 0 14u 0 14.005u {vdd} 41u {vdd} 41.005u 0)
 RPD PDS PD 1k
 VREFS REFS 0 0.6
 RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
-.tran 2n 160u 0 2n uic
+.tran 2n 62u 0 2n uic
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD)
@@ -35,16 +37,16 @@ let pg_mid = v(PG) - 0.5*v(VSTORE)
 let on_mid = v(VLOAD) - 0.9*v(VSTORE)
 meas tran tpg when pg_mid=0 rise=1
 meas tran vload_early_v max v(VLOAD) from=0 to=$&tpg
-meas tran vload_sleep_v find v(VLOAD) at=118u
-meas tran pg_sleep_v find v(PG) at=118u
-meas tran pg_sleep_min_v min v(PG) from=85u to=119u
-meas tran vrail_off find v(VSTORE) at=90u
-meas tran vrail_back find v(VSTORE) at=110u
-meas tran ton when on_mid=0 rise=1 from=120u
-meas tran vload_v find v(VLOAD) at=160u
+meas tran vload_sleep_v find v(VLOAD) at=39u
+meas tran pg_sleep_v find v(PG) at=39u
+meas tran pg_sleep_min_v min v(PG) from=15u to=40u
+meas tran vrail_off find v(VSTORE) at=18u
+meas tran vrail_back find v(VSTORE) at=38u
+meas tran ton when on_mid=0 rise=1 from=41u
+meas tran vload_v find v(VLOAD) at=62u
 wrdata chip.dat v(VSTORE) v(VLOAD) v(PG) v(PD)
 let tpg_us = tpg*1e6
-let wake_us = (ton - 120u)*1e6
+let wake_us = (ton - 41u)*1e6
 let droop_mv = (vrail_off - vrail_back)*1e3
 print tpg_us wake_us droop_mv
 .endc

@@ -26,22 +26,32 @@ VREFS REFS 0 0.6
 RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
-.tran 2n 450u 0 2n uic
+.tran 2n 400u 0 2n uic
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(PG) v(xdut.READY) v(VLOAD)
+* STOP AT PG, OR ONCE THE CARRIER HAS PASSED 2.0 V PEAK
+* RF_N sits at or under 0 V while RF_P peaks, so RF_P over 2.0 V means a
+* differential peak over 2.0 V.
 stop when v(PG) > 1.0
+stop when v(RF_P) > 2.0
 run
-let vd = v(RF_P) - v(RF_N)
-let rdiff = v(xdut.READY) - 0.5*v(VSTORE)
-meas tran tpg when v(PG)=1.0 rise=1
-meas tran tready when rdiff=0 rise=1
-meas tran vrail_ready_v find v(VSTORE) at=tready
-meas tran vrail_pg_v find v(VSTORE) at=tpg
-let from = tpg - 0.3u
-meas tran vin_pg_v max vd from=$&from to=$&tpg
-meas tran vload_max_v max v(VLOAD) from=0 to=$&from
-let tpg_us = tpg*1e6
-print tpg_us
+
+* A run without a PG edge prints an error line and no figure, so the row fails.
+if vecmax(v(PG)) < 1.0
+  echo "Error: PG never rose before the carrier passed 2.0 V peak"
+else
+  let vd = v(RF_P) - v(RF_N)
+  let rdiff = v(xdut.READY) - 0.5*v(VSTORE)
+  meas tran tpg when v(PG)=1.0 rise=1
+  meas tran tready when rdiff=0 rise=1
+  meas tran vrail_ready_v find v(VSTORE) at=tready
+  meas tran vrail_pg_v find v(VSTORE) at=tpg
+  let from = tpg - 0.3u
+  meas tran vin_pg_v max vd from=$&from to=$&tpg
+  meas tran vload_max_v max v(VLOAD) from=0 to=$&from
+  let tpg_us = tpg*1e6
+  print tpg_us
+end
 .endc
 .end

@@ -1,5 +1,4 @@
 AALDER active quiescent current, carrier off
-.include ../cells/aalder_top.spice
 .include blocks.inc
 
 * RAIL THROUGH 10 OHM
@@ -10,6 +9,10 @@ CST VSTORE 0 1n
 * COIL WITH NO EMF
 LCOIL RF_P RCX 1u
 RCOIL RCX RF_N 4.3
+* The tuning capacitor stays across the pins as in the application. Without it
+* biasstart on the extracted core ran for over 10 minutes at ff_hot after the
+* PD pulse, against 15 s with it.
+CTUNE RF_P RF_N 128p
 RBP RF_P 0 100meg
 RBN RF_N 0 100meg
 
@@ -19,23 +22,18 @@ RPD PD 0 1k
 VREFS REFS 0 0.6
 RREF REFS VREF 10k
 CVL VLOAD 0 100p
-
-XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 .tran 20n 60u
 
 .control
-save all @n.xdut.xrect.xmp1.nsg13_hv_pmos[ids] @n.xdut.xrect.xmp2.nsg13_hv_pmos[ids]
+save v(PG) v(VLOAD) i(VRAIL) i(VA_RECT) i(VA_COLD) i(VA_GEN) i(VA_BIAS) i(VA_DIV) i(VA_COMP) i(VA_LS) i(VA_SW)
 run
-let itot = -i(VRAIL) - i(VA_RECT) - i(VA_COLD) - i(VA_GEN) - i(VA_BIAS) - i(VA_DIV) - i(VA_COMP) - i(VA_LS) - i(VA_SW)
-meas tran iq avg itot from=50u to=60u
-let iq_ua = iq*1e6
+
+* TOTAL AND SHARES
+* The bridge's share is what its rail pin draws, which is the current of the
+* PMOS pass devices however an extraction numbers them.
+meas tran iq avg i(VRAIL) from=50u to=60u
+let iq_ua = -iq*1e6
 print iq_ua
-let ibridge = @n.xdut.xrect.xmp1.nsg13_hv_pmos[ids] + @n.xdut.xrect.xmp2.nsg13_hv_pmos[ids]
-meas tran ib avg ibridge from=50u to=60u
-let iq_bridge_ua = ib*1e6
-print iq_bridge_ua
-meas tran pg_v find v(PG) at=60u
-meas tran vload_v find v(VLOAD) at=60u
 meas tran s_rect avg i(VA_RECT) from=50u to=60u
 let iq_rect_ua = s_rect*1e6
 print iq_rect_ua
@@ -60,5 +58,9 @@ print iq_ls_ua
 meas tran s_sw avg i(VA_SW) from=50u to=60u
 let iq_sw_ua = s_sw*1e6
 print iq_sw_ua
+let iq_other_ua = iq_ua - iq_rect_ua - iq_cold_ua - iq_gen_ua - iq_bias_ua - iq_div_ua - iq_comp_ua - iq_ls_ua - iq_sw_ua
+print iq_other_ua
+meas tran pg_v find v(PG) at=60u
+meas tran vload_v find v(VLOAD) at=60u
 .endc
 .end

@@ -12,6 +12,10 @@ CST VSTORE 0 1n
 * COIL WITH NO EMF
 LCOIL RF_P RCX 1u
 RCOIL RCX RF_N 4.3
+* The tuning capacitor stays across the pins as in the application. Without it
+* biasstart on the extracted core ran for over 10 minutes at ff_hot after the
+* PD pulse, against 15 s with it.
+CTUNE RF_P RF_N 128p
 RBP RF_P 0 100meg
 RBN RF_N 0 100meg
 

@@ -1,11 +1,13 @@
 AALDER wake-up from a rail that has sagged while asleep
 .include ../cells/aalder_top.spice
 
-* The carrier runs at about 2.0 V peak (gain 12 from the vce bench at tt)
-* while PD is high, so only the passive path feeds the 1 nF store. The rail
-* starts below the level the passive path holds and settles there before PD
-* is released at 30 us, with 100 uA and 100 pF waiting on VLOAD.
-.param gain=12 amplitude=2.0
+* The carrier runs at about 2.0 V peak while PD is high, so only the passive
+* path feeds the 1 nF store. The gain of 14.5 from EMF to pins was read from
+* this bench asleep at tt. The rail starts at 1.6 V, under the level that the
+* passive path holds (about 1.8 V at tt), and is within 2% of it when PD is
+* released at 15 us, with 100 uA and 100 pF waiting on VLOAD. The run ends
+* 21 us after the release, one microsecond past the wake-up limit.
+.param gain=14.5 amplitude=2.0
 
 * COIL, Q = 20 AT 13.56 MHZ
 VEMF EA RF_N sin(0 {amplitude/gain} 13.56e6)
@@ -20,20 +22,20 @@ CST VSTORE 0 1n
 CVL VLOAD 0 100p
 RVL VLOAD 0 15k
 
-* PD RELEASED AT 30 US
+* PD RELEASED AT 15 US
 VDDL VDDL 0 {vdd}
-VPD PDS 0 pwl(0 {vdd} 30u {vdd} 30.005u 0)
+VPD PDS 0 pwl(0 {vdd} 15u {vdd} 15.005u 0)
 RPD PDS PD 1k
 VREFS REFS 0 0.6
 RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 * PRECHARGE, OPEN AFTER 1 NS
-VPRE PRE 0 0.9
+VPRE PRE 0 1.6
 VPREC PREC 0 pwl(0 1 1n 1 2n 0)
 SPRE PRE VSTORE PREC 0 SWPRE
 .model SWPRE sw vt=0.5 vh=0.1 ron=1 roff=1e12
-.tran 2n 70u 0 2n
+.tran 2n 36u 0 2n
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD) v(VDDL)
@@ -42,9 +44,10 @@ let vd = v(RF_P) - v(RF_N)
 let on_mid = v(VLOAD) - 0.9*v(VSTORE)
 let pdd = v(PD) - 0.5*v(VDDL)
 meas tran tpd when pdd=0 fall=1
-meas tran ton when on_mid=0 rise=1 from=30u
-meas tran vrail_asleep_v find v(VSTORE) at=29.9u
-meas tran vin_asleep_v max vd from=28u to=30u
+meas tran ton when on_mid=0 rise=1 from=15u
+meas tran vrail_asleep_v find v(VSTORE) at=14.9u
+meas tran vin_asleep_v max vd from=13u to=15u
+meas tran vrail_10_v find v(VSTORE) at=10u
 let wake_us = (ton - tpd)*1e6
 print wake_us
 .endc
