@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/aalder.toml
 
-.PHONY: setup chip test pytest signoff bench lock clean plots gensweep leakage tapstep
+.PHONY: setup chip test pytest signoff bench lock clean plots gensweep leakage tapstep crossings
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -64,3 +64,7 @@ extract: gds setup
 
 layout-plot: gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/aalder_rect.gds doc/img/aalder_rect_layout.png
+
+# crossings of the ranges, outside CI, recorded in doc/design_review.rst
+crossings: setup extract
+	signoff run crossings/aalder_crossings.toml
