@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import efficiency, netlist
+from . import efficiency, fingers, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "aalder_top.spice"
@@ -72,6 +72,20 @@ def pass_devices(paths, instance=BRIDGE):
                 raise BenchError(f"{path} has its gate on {gate} but joins {nets['d']} and {nets['s']}, not vstore and {node}")
         legs[leg] = [path for path, _ in found]
     return legs
+
+
+def wiring_ff(paths, gates=("fgn1", "fgp1")):
+    """Capacitance of the drawn wiring on each floating gate, in fF; zero on the schematic."""
+    circuits = netlist.subcircuits(paths)
+    if "aalder_rect" not in circuits:
+        raise BenchError(f"no aalder_rect in {', '.join(str(path) for path in paths)}")
+    total = {gate: 0.0 for gate in gates}
+    for words in circuits["aalder_rect"][1]:
+        if words[0].startswith("c") and len(words) >= 4:
+            for gate in gates:
+                if gate in words[1:3]:
+                    total[gate] += 1e15 * fingers.number(words[3])
+    return total
 
 
 def leg_sums(legs):
@@ -262,6 +276,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     setting = environment()
     legs = pass_devices([setting["netlist"]])
+    for gate, capacitance in wiring_ff([setting["netlist"]]).items():
+        print(f"{gate}_wiring_ff = {capacitance:.4g}")
     params, result = search(setting, CASES[args.case], legs)
     print(f"amplitude_v = {result['amplitude_v']:.5g}")
     print(f"amplitude_miss_pct = {100 * (result['amplitude_v'] / CASES[args.case]['amplitude'] - 1):.3g}")
@@ -286,6 +302,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, efficiency.WaveformError, netlist.NetlistError) as error:
+    except (BenchError, efficiency.WaveformError, netlist.NetlistError, fingers.FingerError) as error:
         print(f"carrier bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -116,3 +116,14 @@ def test_raw_with_a_nan_fails(tmp_path):
     broken.write_text(head + "Values:\n" + "\n".join(lines) + "\n")
     with pytest.raises(carrier.BenchError, match="not finite"):
         carrier.final_voltages(broken)
+
+
+def test_wiring_of_the_floating_gates_is_read_from_the_extraction():
+    wiring = carrier.wiring_ff([CASES / "rect_extracted.spice"], gates=("fgp1", "fgp2", "fgn1"))
+    assert wiring["fgp1"] == pytest.approx(12.5)
+    assert wiring["fgp2"] == pytest.approx(3.1)
+    assert wiring["fgn1"] == 0.0
+
+
+def test_schematic_core_has_no_wiring():
+    assert set(carrier.wiring_ff([Path(carrier.ROOT) / "cells" / "aalder_rect.spice"]).values()) == {0.0}
