@@ -17,7 +17,7 @@ def chip(data, output):
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
     for name, label in (("vstore", "VSTORE"), ("vload", "VLOAD"), ("pg", "PG"), ("pd", "PD")):
         axis.plot(time, waves[name], label=label, linewidth=1)
-    axis.axvspan(90, 110, color="0.9", label="carrier off")
+    axis.axvspan(18, 38, color="0.9", label="carrier off")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.set_title("Cold start, sleep and wake at 2.5 V peak, tt (chip bench, schematic)")

@@ -168,3 +168,86 @@ run on the first whole circuit and is kept as a row of signoff/aalder.toml.
        In the sign-off run VLOAD stayed under 0.7 mV before PG and under
        0.2 mV in sleep. The lsw bench shows PDH at 3.0 V with VDDL at 1.08 V
        against a 3.0 V rail at ss_cold.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read and rerun before the core was drawn. Figures
+below come from ``signoff sim`` runs of single benches at the three corners,
+on the schematic unless the row says the extracted core, and from the
+clean-clone run of ``.ci/run`` where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - RV-1
+     - The sign-off took 218 CPU-minutes, nearly two hours on two cores,
+       before the drawn core, its extraction and the faults were added.
+     - Blocks every landing.
+     - Whole-macro runs end at their events (coldstart stops at PG, chip's
+       phases are compressed, pgload starts from a precharged rail); pgth
+       leaves out the bridge, stops at the first PG rise and takes its step
+       from the comparator's own node instead of a 0.1 us cap; iq and
+       pdcurrent read the block shares from ammeters in one copy of the
+       macro; the extracted core is simulated with its fingers merged
+       (140 fingers into 4 devices, every wiring capacitor kept).
+     - The time that ``.ci/run`` prints: CI_TIME.
+   * - RV-2
+     - The rail dips to 1.32 to 1.34 V when the load connects at
+       power-good, 20 to 40 mV above the 1.30 V falling threshold.
+     - PG can chatter with more VLOAD capacitance.
+     - The load switch turns on through a 1.6 Mohm-limited gate pull-down
+       with 1 pF of Miller capacitance. The dip is mostly the tuned coil's
+       source impedance (about 2.2 kohm) against the 15 kohm load, so the
+       switch alone cannot reach 100 mV without breaking the 20 us wake-up.
+     - Row pg_load_margin (pgload.vrail_min_v, at least 1.40 V): 1.365 /
+       1.408 / 1.334 V, unmet at tt and ff_hot and listed in signoff/pending
+       with three attempts. PG rose once at every corner with 100 pF on
+       VLOAD; with 200 pF the rail touched the falling threshold at ff_hot,
+       so the datasheet allows 100 pF.
+   * - RV-3
+     - Four circuit items left open: PMOS tap recovery after a rail step,
+       PG held high after the comparator loses its bias, READY on a starved
+       rail, and the bias overshoot after a PD release.
+     - Degrade start-up and fault behaviour.
+     - ALIVE is now the sense current into an 8 Mohm rhigh, so it falls
+       within microseconds of losing IBC. READY waits for a level detector
+       in series with the balance detector. The tap and overshoot fixes
+       were tried three times each and are recorded in signoff/pending.
+     - Row comp_bias_loss (biasloss, at most 5 us): PG falls 1.48 / 1.64 /
+       1.24 us after IBC stops. Rows bias_ready_level (77 / 91 / 63 %
+       against 85 %) and bias_release_overshoot (315 / 290 / 364 % against
+       150 %) stay pending; ``make tapstep`` gives 78 / 42 / 68 mV against
+       50 mV.
+   * - RV-4
+     - The asleep start of the carrier bench relied on a ``.nodeset`` and
+       failed its operating point at a slow, hot crossing.
+     - A row printed nothing.
+     - The asleep case starts from a short transient with PD high and the
+       carrier off, and takes its state from there.
+     - ``make crossings``, table below.
+   * - RV-5
+     - The benches probed the PMOS pass devices by name, which an extracted
+       core renumbers.
+     - vce, pce, stress, iq and pdcurrent would print nothing once drawn.
+     - aalder/carrier.py finds every sg13_hv_pmos whose gate is fgp1 or
+       fgp2 in the netlist that signoff supplies and sums their currents;
+       iq and pdcurrent take the bridge's share from its own rail ammeter.
+     - vce on the extracted core (aalder_rect.toml): 89.1 / 90.9 / 88.6 %.
+       The sign-off figures of every bench come from the extracted core.
+   * - RV-7
+     - A divider tap one unit off moves the falling threshold only to about
+       1.24 or 1.36 V, inside pg_falling's window.
+     - The fault would not be caught.
+     - Three planted faults, each a patch in tests/faults that leaves a
+       window.
+     - hysteresis_at_top.patch: pg_falling reads 1.476 to 1.480 V.
+       enable_without_pg.patch: load_held_off_ramp reads 1.58 to 1.59 V.
+       cap_on_other_leg.patch (layout): LVS finds 9 cap_cmim units on one
+       side against 8 and unmatched fgn1 and fgn2.

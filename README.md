@@ -4,6 +4,8 @@ AALDER is a power-down hard macro on IHP SG13G2 for a wireless-powered sensor ch
 
 The bridge is cross-coupled, and each of its four sg13_hv pass devices has a quasi-floating gate. Two cap_cmim inputs drive the gate, one from the opposite RF node and one from a compensation voltage. The compensation voltage comes from a diode-connected replica, so the gate rests at the replica's V_GS and the threshold is cancelled. An rhigh resistor R_Q returns each gate to its tap with a 10 us time constant.
 
+The rectifier core (aalder_rect: pass devices, control capacitors and R_Q) is drawn by a klayout.db script, DRC-clean and LVS-matched, and every bench simulates its extraction. The other blocks are schematics with estimated wire loads.
+
 ```
  coil ──RF_P/RF_N──┬── aalder_rect (floating-gate bridge) ──┬── VSTORE ──┬── aalder_loadsw ── VLOAD
                    └── aalder_coldstart (passive bridge) ───┘            │       EN = PG & READY & !PDH
@@ -47,21 +49,32 @@ Two commands do everything on a fresh machine, from this folder:
 | Command | What it does |
 |---|---|
 | `make chip` | The main job: the whole macro at tt from an empty rail through power-good, load, sleep with a carrier loss, and wake, with its figures |
-| `make test` | The tests: unit tests of the efficiency code, then `signoff run signoff/aalder.toml` whole |
+| `make test` | The tests: unit tests of the efficiency, netlist, finger-merge and layout-rule code, then the layout, its extraction, and `signoff run` whole on every configuration in signoff/ |
 
-Both make a Python environment in build/venv first (numpy, pytest, matplotlib). `make bench BENCH=vce CORNER=ss_cold` runs one bench at one corner, and `make plots` remakes the plots in doc/img.
+Both make a Python environment in build/venv first (numpy, pytest, matplotlib). Other targets:
+
+| Target | What it does |
+|---|---|
+| `make bench BENCH=vce CORNER=ss_cold` | One bench at one corner |
+| `make gds` | The drawn core, build/gds/aalder_rect.gds (never committed) |
+| `make extract` | Magic's extraction of the core through signoff, then its fingers merged into build/extracted/aalder_rect_merged.spice |
+| `make plots`, `make layout-plot` | The datasheet's plots in doc/img |
+| `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (crossings/aalder_crossings.toml) |
+| `make gensweep`, `make leakage`, `make tapstep` | Records kept outside CI, at ss_cold and ff_hot |
 
 ## Tools
 
-The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. It runs every bench at the corners of signoff/aalder.limits.toml and holds each figure to the specification. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list.
+The project needs ngspice, Magic, Netgen and KLayout (a Python with the klayout module in $PYTHON_EXE) with the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. It runs every bench at the corners of the locked limits and holds each figure to the specification, and for the drawn core it runs DRC, LVS and the extraction. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is on the pending list.
 
 ## Files
 
 | Path | Content |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and aalder_top.spice, the macro |
+| layout/ | aalder_rect.py, the drawn core; rules.py, the own check of LU.b and the wide-metal spacing; plot.py |
 | benches/ | ngspice decks, one a bench; carrier.sp is the steady-state carrier bench that aalder/carrier.py drives |
-| aalder/ | The efficiency code, the carrier bench's search, the netlist flattening of the stress bench, and the plots |
-| tests/ | Unit tests; tests/cases holds the inputs written for them |
-| signoff/ | The configuration, the locked limits and the pending list |
+| aalder/ | The efficiency code, the carrier bench's search, netlist flattening, the finger merge of the extraction, and the plots |
+| tests/ | Unit tests; tests/cases holds the inputs written for them, tests/faults the planted faults |
+| signoff/ | The configurations, the locked limits and the pending list |
+| crossings/ | The configuration of the crossing runs |
 | doc/ | Datasheet, design review, design failures |

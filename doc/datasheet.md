@@ -2,7 +2,7 @@
 
 AALDER rectifies a 13.56 MHz carrier from a coil onto a storage rail, VSTORE, and switches that rail to the sensor supply, VLOAD, once power-good has risen. Its pass devices have quasi-floating gates whose threshold is cancelled by a replica-derived compensation voltage, so the bridge conducts over most of each half cycle with no threshold drop. PD puts the macro to sleep: bias, comparator, divider and compensation are cut and the load is switched off, while the bridge still charges the store passively.
 
-All figures here come from schematic simulation in ngspice with the kit's models. The run of each figure is named beside it. No figure comes from an extracted layout yet.
+The rectifier core (pass devices, control capacitors and R_Q) is drawn and extracted, and every figure below is simulated with that extraction in ngspice, with the kit's models. The other blocks are schematics with estimated wire loads. signoff labels the rows of the macro's configuration "on the schematic" because of those blocks. The run of each figure is named beside it.
 
 ## Pins
 
@@ -10,7 +10,7 @@ All figures here come from schematic simulation in ngspice with the kit's models
 |---|---|---|---|
 | RF_P, RF_N | analog in | 0.8 to 3.0 V peak differential | coil terminals, with the tuning capacitor outside the macro |
 | VSTORE | supply out | 0 to 3.0 V | storage rail, for a 1 nF storage capacitor or more |
-| VLOAD | supply out | VSTORE when on | switched sensor supply |
+| VLOAD | supply out | VSTORE when on | switched sensor supply, at most 100 pF of decoupling |
 | VSS | ground | 0 V | substrate and ground |
 | PD | digital in | VDDL logic, high is sleep | power-down |
 | VDDL | supply in | 1.08 to 1.32 V, or absent | supply of the PD driver |
@@ -19,41 +19,50 @@ All figures here come from schematic simulation in ngspice with the kit's models
 
 VDDL and the logic that drives PD must stay powered throughout sleep, from a supply other than VLOAD. If they are supplied from VLOAD, sleep opens the load switch, VDDL collapses with VLOAD, and the level shifter then resets PDH low, which wakes the macro again. Without VDDL the macro never sleeps, which is the state needed at cold start.
 
+VLOAD may carry at most 100 pF. With 15 kohm and 100 pF on VLOAD power-good rose once at every corner; with 200 pF the rail touched the falling threshold at ff_hot (pgload, single-bench runs on the extracted core).
+
 ## Operation
 
-From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY, which enables the compensation generator. On a 100 us rail ramp READY rose at 0.76 / 0.94 / 0.65 V (tt / ss_cold / ff_hot), and after a PD release the generator's boost brought both taps within 50 mV in 2.4 / 6.1 / 0.9 us (biasstart, sign-off run). The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low.
+From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY once its core current has reached its level and its loop has balanced. On a 100 us rail ramp READY rose at 0.83 / 1.07 / 0.72 V (tt / ss_cold / ff_hot), and after a PD release the generator's boost brought both taps within 50 mV in 2.6 / 6.4 / 0.9 us (biasstart, sign-off run). The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low. Its gate is pulled down by a limited current with a Miller capacitor to VLOAD, so VLOAD ramps over a few microseconds instead of sharing the store's charge at once.
 
-Power-good has hysteresis. The divider shorts 3 of its 15 upper units while PG is high, so it falls at about 1.30 V. The falling threshold lies between 1.2 V and the rail that the switch is sized for (1.4 V), so connecting a 100 uA load near the threshold does not make PG chatter.
+Power-good has hysteresis. The divider shorts 3 of its 15 upper units while PG is high, so it falls at about 1.30 V, between 1.2 V and the rail that the switch is sized for (1.4 V). If the comparator loses its bias current while enabled, PG falls within 2 us.
 
-In sleep the taps are pulled to the rails, so every floating gate returns to an off level through R_Q, and the bridge rectifies passively. Wake-up takes the level shifter, the bias start, the comparator's decision and the switch in turn.
+In sleep the taps are pulled to the rails, so every floating gate returns to an off level through R_Q, and the bridge rectifies passively. Wake-up takes the level shifter, the bias start, the comparator's decision and the switch's ramp in turn.
 
 ## Characteristics
 
-Every figure below is from the schematic, in the sign-off run of `make test` (`signoff run signoff/aalder.toml`). The corners are tt (27 C), ss_cold (-40 C, slow devices, worst-case passives) and ff_hot (105 C, fast devices, best-case passives). Where three values are given they are tt / ss_cold / ff_hot.
+Every figure below is from the sign-off run of `make test` on a clean clone (`signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml), with the core extracted. The corners are tt (27 C), ss_cold (-40 C, slow devices, worst-case passives) and ff_hot (105 C, fast devices, best-case passives). Where three values are given they are tt / ss_cold / ff_hot.
 
 | Parameter | Conditions | Value | Limit | Bench |
 |---|---|---|---|---|
-| Voltage conversion efficiency | 1.8 V peak, 100 uA from VSTORE | 89.5 / 90.3 / 88.2 % | at least 65 % | vce |
-| Power conversion efficiency | 2.0 V peak, 1 mA from VSTORE | 79.8 / 81.2 / 77.4 % | at least 55 % | pce |
-| Reverse charge of a PMOS pass device | 1.8 V peak, 100 uA | 1.5 / 1.0 / 1.5 pC a cycle | printed only | vce |
+| Voltage conversion efficiency | 1.8 V peak, 100 uA from VSTORE | 90.2 / 90.9 / 88.5 % | at least 65 % | vce |
+| Voltage conversion efficiency, drawn-core configuration | as above, signoff/aalder_rect.toml | VCE_RECT | at least 65 % | vce |
+| Power conversion efficiency | 2.0 V peak, 1 mA from VSTORE | 79.1 / 78.6 / 77.5 % | at least 55 % | pce |
 | Carrier peak at power-good, cold start | empty rail, quiescent load, 2 V/ms | 1.63 / 1.62 / 1.65 V | at most 2.0 V | coldstart |
-| Rising power-good threshold | 20 mismatch samples a corner | 1.498 to 1.512 V | 1.44 to 1.56 V | pgth |
+| Rising power-good threshold | 20 mismatch samples a corner | 1.497 to 1.506 V | 1.44 to 1.56 V | pgth |
 | Falling power-good threshold | nominal | 1.300 / 1.296 / 1.302 V | 1.2 to 1.4 V | pgfall |
-| Active quiescent current | 2.0 V rail, tt, carrier off | 6.99 uA (3.6 uA in the bridge) | at most 10 uA | iq |
-| Power-down current | 3.0 V rail, ff_hot | 0.165 uA | at most 1 uA | pdcurrent |
+| Active quiescent current | 2.0 V rail, tt, carrier off | 6.23 uA | at most 10 uA | iq |
+| Power-down current | 3.0 V rail, ff_hot | 0.160 uA (0.089 uA in the bridge) | at most 1 uA | pdcurrent |
 | Power-down current | 3.0 V rail, tt | 0.074 uA | at most 0.1 uA (stretch) | pdcurrent |
-| Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 2.90 / 5.43 / 2.78 us | at most 20 us | wakeup |
-| Wake-up from a rail left by sleep | 2.0 V peak, 100 uA on VLOAD | 2.78 / 4.09 / 1.73 us | at most 20 us | wakeslept |
-| Bias start-up | 100 us rail ramp, and PD release | 2.2 / 4.1 / 1.2 us | at most 10 us | biasstart |
-| Largest voltage on any device | 3.0 V peak, no load | 3.36 / 3.20 / 3.53 V | at most 3.6 V | stress |
-| VLOAD before power-good | empty rail, 15 kohm on VLOAD | under 0.7 mV | within 0.1 V of 0 V | chip |
-| Rail droop, carrier off for 20 us asleep | 2.5 V peak before | 4.0 / 3.8 / 104 mV | printed only | chip |
+| Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 7.27 / 15.2 / 4.55 us | at most 20 us | wakeup |
+| Wake-up from a rail left by sleep | 2.0 V peak, 100 uA on VLOAD | 7.95 / 17.0 / 5.06 us | at most 20 us | wakeslept |
+| Largest voltage on any device | 3.0 V peak, no load | 3.41 / 3.23 / 3.57 V | at most 3.6 V | stress |
+| VLOAD before power-good | empty rail, 15 kohm on VLOAD | 11 / 11 / 14 mV | within 0.1 V of 0 V | chip |
+| PDH on a rail ramp without VDDL | 20 us to 1.6 V, 20 mismatch samples, ss_cold | 0.35 to 0.38 V | at most 0.5 V | lsw |
+| PG after the comparator's bias stops | PG falling from IBC loss | 1.48 / 1.64 / 1.24 us | at most 5 us | biasloss |
+| Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.365 / 1.408 / 1.334 V | at least 1.40 V, unmet | pgload |
 
-The model of the storage charge time is not built yet, so its comparison with the transistors is missing.
+The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to each PMOS floating gate, which the carrier bench prints from the extraction (fgn1_wiring_ff, fgp1_wiring_ff). The model of the storage charge time is not built yet, so its comparison with the transistors is missing.
+
+## Layout
+
+The core is drawn by layout/aalder_rect.py with the kit's PCells and measures 193,960 um2. Each side is one leg cell placed twice, the second copy turned half a turn, so both floating gates of a side have the same wiring. The control capacitors are 10 um by 20 um cap_cmim units in rows that alternate between the two legs, inside a ring of dummy units tied to VSS, and each floating gate is a TopMetal1 spine on the top plates. The RF, VSTORE and VSS paths are stacked from Metal3 to TopMetal1, estimated at 0.41 ohm or less from pin to far finger at typical sheet resistance.
+
+![Drawn rectifier core](img/aalder_rect_layout.png)
 
 ## Plots
 
-Made by `make plots` (aalder/plots.py) from the chip and vce benches at tt, on the schematic.
+Made by `make plots` (aalder/plots.py) from the chip and vce benches at tt, with the core extracted.
 
 ![Cold start, sleep and wake](img/chip_tt.png)
 
@@ -61,8 +70,9 @@ Made by `make plots` (aalder/plots.py) from the chip and vce benches at tt, on t
 
 ## Limitations
 
-- The core is not drawn, so every figure is from the schematic with estimated wire loads.
-- After a rail step of about 1 V, the PMOS-side taps take over 60 us to return to their ratio at ss_cold.
-- If the bias current stops while the comparator is running, PG stays high for milliseconds at tt and ss_cold.
-- In the wakeup, iq and wakeslept benches the operating point converged only through ngspice's transient fallback. Their figures are taken from the transient after the latches have settled (iq after 50 us), never from the operating point.
+- The rail dips to 1.334 V at ff_hot when a 15 kohm load connects at power-good, 32 mV above the falling threshold instead of 100 mV. The dip comes from the tuned coil's source impedance, not from the switch.
+- READY rises at 77 / 91 / 63 % of the final bias current on a 2 V/ms ramp (85 % is the aim), and IBC peaks at about three times its final value for 1 us after a PD release, while READY is still low.
+- After a 1 V rail step the taps are still up to 78 mV off their levels 60 us later (make tapstep, schematic core).
+- device_stress keeps 31 mV of margin at ff_hot. The figure is the PMOS pass device's drain-to-gate voltage at the specification's largest carrier (3.0 V peak), no load and 105 C, where the rail is highest. The gate's swing is set by the ratio of matched capacitor units. The kit's cap_cmim mismatch (1 % over the square root of the area in um2) puts that ratio's spread near 0.03 %, about 1 mV of the swing, and the carrier search holds the amplitude within 1 % of 3.0 V. By hand, one PMOS input unit fewer (w_in from 0.25 to 0.23) would lower that voltage by about 80 mV at some cost in efficiency; it has not been drawn or simulated.
+- The macro's operating point converges only through ngspice's transient fallback at tt, so every figure is taken from a transient after the latches have settled.
 - The items still open are listed in signoff/pending.

@@ -101,3 +101,19 @@ The entries below were met while drawing aalder_rect with layout/aalder_rect.py.
 - nBuLay notches at the ntap ring corners (NBL.b). Every ntap1 PCell draws its own nBuLay. Each side of the ring now has one continuous nBuLay band.
 - The rules script missed a 0.22 um gap between two wide lines, because the neighbour's own edge shielded its wide copy. The spacing is now measured unshielded, and findings are merged.
 - The passing LU.b case failed at first, because its N+ area ran 2 um past the 19.5 um point. The case was moved so that it tests what its name says.
+
+## Repairs after the first whole circuit
+Figures come from single-bench runs at tt, ss_cold and ff_hot with the core extracted, unless a line says otherwise.
+
+- PG stayed high for milliseconds after the comparator lost IBC. ALIVE discharged only by leakage. It is now the 1:1 sense current into an 8 Mohm rhigh with a weak DEAD inverter, so PG falls 1.2 to 1.6 us after IBC stops, for about 0.2 uA more of quiescent current.
+- The load switch's slow turn-on stopped wakeup at its first time point ('timestep too small') at tt. The turn-on resistor sat between the switch gate and its pull-down. It moved to the pull-down's source. The macro's operating point still needs ngspice's fallback at tt.
+- The rail dip at power-good did not follow the switch. With 15 kohm on VLOAD the tuned coil acts as a source of about 2.2 kohm, and the rail settles near 1.33 V at the carrier level where PG first rises. The slow switch gained only 20 to 35 mV (pg_load_margin, open).
+- The bridge oscillated with the coil at ss_cold when VBP was driven by a diode replica and the VCP boost watched the resistor tap. RF_P swung from 0 to 3.1 V with no EMF. The change was reverted (pmos_tap_step, open).
+- A shunt from the injector's limit node to VSS drew nbias down through the 3.6 Mohm injection resistor once the injector stopped, and the core current fell to about 1 nA. It was removed (bias_release_overshoot, open).
+- The level detector alone raised READY 1.1 us after a PD release, at 286% of the final current. It is now in series with the balance detector.
+- biasstart on the extracted core ran for over 10 minutes at ff_hot, against 12 s on the schematic. A bisection of the extracted wiring capacitors found that the 9 fF from RF_N to VBN alone was enough, and the crawl began after the PD pulse, when the bridge opens and the coil is left on the RF nodes alone. The rail benches had a coil with no tuning capacitor. Every bench now keeps the 128 pF tuning capacitor across the pins, as in the application, and the run takes 15 s.
+- pgth stopped with 'timestep too small' in 8 of 20 samples at tt with a 1 us step, as SECOND fell at the PG flip. The default truncation tolerances ignore the comparator's few-fF second stage, so the step stayed at its maximum into the flip, and Newton then failed at every shorter retry. With `.option trtol=1 chgtol=1e-16` and a 1 us step, 120 of 120 runs passed and the nominal threshold moved by 2 uV. pgfall has the same options.
+- The bridge's share read nothing on the drawn core, because the extraction renames the pass devices and merges their fingers. The carrier bench now finds them by their gate and channel nets, and iq and pdcurrent take the bridge's share from its own rail pin.
+- The asleep start of the carrier bench needed gmin stepping at ss, 105 C after singular-matrix warnings in the divider string. It now takes nodesets from a 150 us transient with PD high and the carrier off.
+- wakeslept ran at 2.41 V peak asleep instead of 2.0 V. With its gain corrected to 14.5, wake from sleep at ss_cold went from 4.1 to 17.0 us against 20 us, most of it the slower switch turn-on.
+- A coldstart run whose PG never rose ran to 450 us and ended in errors that named no cause. It now stops once the carrier passes 2.0 V peak and prints that PG never rose.
