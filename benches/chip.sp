@@ -2,8 +2,8 @@ AALDER whole macro: cold start, power-good, load, sleep with carrier loss, wake
 .include ../cells/aalder_top.spice
 
 * The EMF is set for about 2.5 V peak at the pins (gain 15 from the vce bench
-* at tt) and stops from 18 to 38 us while the macro sleeps. PG comes within
-* 7 us at every corner, so VDDL rises at 10 us and PD is high from 14 to 41 us.
+* at tt) and stops from 18 to 38 us while the macro sleeps. PG rises by
+* 6.9 us at every corner, so VDDL rises at 10 us and PD is high from 14 to 41 us.
 * The run ends 21 us after the release, one microsecond past the wake-up limit.
 .param gain=15 amplitude=2.5
 
