@@ -22,8 +22,8 @@ LEGS = {1: "rf_p", 2: "rf_n"}
 # amplitude at each corner, read from earlier runs; the search corrects both,
 # and a corner not listed starts from the typical one. The stress case starts
 # its rail high on purpose, since it takes the rail as it comes.
-CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.76, 0.891), "ss_cold": (12.22, 0.909), "ff_hot": (12.51, 0.886)}},
-         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (6.99, 0.807), "ss_cold": (6.81, 0.841), "ff_hot": (6.98, 0.781)}},
+CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.455, 0.891), "ss_cold": (12.22, 0.909), "ff_hot": (12.51, 0.886)}},
+         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (6.9126, 0.807), "ss_cold": (6.81, 0.841), "ff_hot": (6.98, 0.781)}},
          "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (13.12, 0.95), "ss_cold": (13.36, 0.95), "ff_hot": (13.12, 0.95)},
                     "unsettled": True}}
 CARRIER_HZ = 13.56e6
@@ -273,6 +273,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Steady-state carrier bench for signoff")
     parser.add_argument("case", choices=sorted(CASES))
     parser.add_argument("--no-wake", action="store_true", help="skip the case that starts from a PD release")
+    parser.add_argument("--wake-at", metavar="CORNER", help="run the case that starts from a PD release at this corner only")
     args = parser.parse_args(argv)
     setting = environment()
     legs = pass_devices([setting["netlist"]])
@@ -291,7 +292,7 @@ def main(argv=None):
         span, path, pair = stress(setting, params | {"tstop": 60 / CARRIER_HZ})
         print(f"vmax_v = {span:.5g}")
         print(f"* set by {path}, {pair}")
-    elif not args.no_wake:
+    elif not args.no_wake and args.wake_at in (None, setting["corner"]):
         wake = params | {"pdv": float(setting["vdd"]), "tpd": 2e-6, "tstop": 2e-6 + 400 / CARRIER_HZ}
         result = figures(simulate(setting, wake, "wake", VECTORS, legs, asleep_start(setting, params)))
         print(f"wake_amplitude_v = {result['amplitude_v']:.5g}")

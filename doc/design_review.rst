@@ -196,7 +196,11 @@ clean-clone run of ``.ci/run`` where the row says so.
        from the comparator's own node instead of a 0.1 us cap; iq and
        pdcurrent read the block shares from ammeters in one copy of the
        macro; the extracted core is simulated with its fingers merged
-       (140 fingers into 4 devices, every wiring capacitor kept).
+       (140 fingers into 4 devices, every wiring capacitor kept); the
+       carrier benches start from first guesses per corner, and CI runs
+       their case from a PD release at tt only, since it costs three to
+       five CPU-minutes a run (``make crossings`` runs it at every
+       crossing).
      - The time that ``.ci/run`` prints: CI_TIME.
    * - RV-2
      - The rail dips to 1.32 to 1.34 V when the load connects at
@@ -251,3 +255,108 @@ clean-clone run of ``.ci/run`` where the row says so.
        enable_without_pg.patch: load_held_off_ramp reads 1.58 to 1.59 V.
        cap_on_other_leg.patch (layout): LVS finds 9 cap_cmim units on one
        side against 8 and unmatched fgn1 and fgn2.
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block, with the core
+extracted, at corners that cross the sign-off ones: ss_hot (slow devices,
+105 C, VDDL 1.08 V, rail 1.2 V, worst-case passives), ff_hot_low (fast
+devices, 105 C, VDDL 1.08 V, rail 1.2 V, best-case passives), ss_cold_bcs
+(slow devices, -40 C, best-case passives), ff_hot_wcs (fast devices, 105 C,
+worst-case passives) and ff_cold (fast devices, -40 C, rail 3.0 V). The slow,
+cold crossing is the ss_cold sign-off corner. The figures below come from one
+run of that target at the commit that added it, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 14
+
+   * - Figure (limit)
+     - ss_hot
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ff_cold
+   * - vce, % (at least 65)
+     - 86.9
+     - 88.5
+     - 90.9
+     - 88.4
+     - 90.6
+   * - vce from a wake, %
+     - 88.1
+     - 88.5
+     - 91.1
+     - 88.2
+     - 90.9
+   * - Carrier peak at power-good, V (at most 2.0)
+     - 1.640
+     - 1.647
+     - 1.620
+     - 1.646
+     - 1.630
+   * - Bias start-up, us (at most 10)
+     - 2.65, voided
+     - 1.44, voided
+     - 2.43
+     - 2.30
+     - 2.31
+   * - Rail at READY on a 100 us ramp, V
+     - 0.756
+     - 0.691
+     - 1.017
+     - 0.686
+     - 0.931
+   * - Falling threshold, V (1.2 to 1.4)
+     - 1.299
+     - 1.302
+     - 1.301
+     - 1.299
+     - 1.303
+   * - Wake-up, us (at most 20)
+     - no wake
+     - no wake
+     - 8.36
+     - 8.25
+     - 7.71
+   * - Power-down current at 3.0 V, uA (at most 1)
+     - 0.078
+     - 0.185
+     - 0.094
+     - 0.160
+     - 0.081
+
+- The asleep start of the carrier bench (RV-4) converged at every crossing,
+  ss_hot included, and the wake case stays within 1.2 points of the steady
+  one.
+- At ss_hot and ff_hot_low the rail benches hold the rail at 1.2 V, under
+  the 1.5 V power-good threshold. PG stays low there as designed, so the
+  wakeup bench finds no wake-up. Wake-up needs a rail above power-good,
+  which the sign-off corners hold (2.0, 1.6 and 3.0 V).
+- At the same two crossings biasstart printed its start-up time, but
+  signoff voided the run, because the bench's load_held_off_ramp figure
+  measures up to the first PG edge and found none. The run's verdict was
+  SIGNOFF FAIL on bias_startup and wakeup for that reason. The bench should
+  measure VLOAD while PG is low instead of up to an edge; that change is
+  not made yet.
+- No block stopped working and no row was missed by a figure, so no
+  crossing became a sign-off row.
+
+Mismatch and margins
+--------------------
+
+- The level shifter's power-up without VDDL (DR-8) is row ls_powerup_low:
+  20 fixed-seed samples of the lsw bench's 20 us rail ramp to 1.6 V. PDH
+  peaked at 0.35 to 0.38 V at ss_cold, 0.22 to 0.24 V at tt and 0.08 to
+  0.11 V at ff_hot (single-bench runs), so CI runs the samples at ss_cold.
+- Sampled rows on the compensation taps' ratio and on READY's level have
+  not been built. Both are listed in signoff/pending.
+- device_stress keeps 31 mV of margin at ff_hot on the extracted core
+  (3.569 V, a PMOS pass device from drain to gate), against 3.53 V on the
+  schematic. The figure is taken at the largest carrier of the
+  specification, no load and 105 C, where the rail is highest. The gate's
+  swing is set by the ratio of matched cap_cmim units, whose kit mismatch
+  puts the ratio's spread near 0.03 %, about 1 mV. We keep the row as it is
+  and record it here; one PMOS input unit fewer would lower the figure by an
+  estimated 80 mV and has not been drawn.
