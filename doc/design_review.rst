@@ -41,7 +41,10 @@ First review
        the generator pulls its taps to the rails when disabled.
      - vce and pce print ``wake_vce_pct`` and ``wake_pce_pct``, a case that
        starts asleep and is released 2 us into the run. In the sign-off run
-       they lie within 0.5 points of the steady case at every corner.
+       they lie within 0.5 points of the steady case at every corner. With
+       the core drawn, CI runs this case at tt (VCE 89.9 % against 90.2 %,
+       PCE 80.5 % against 79.1 %), and at the five crossings vce's wake case
+       lay within 1.2 points of the steady one.
    * - DR-3
      - Cold start at ss, -40 C finishes above 2.0 V peak, since the taps take
        up to 300 us.
@@ -201,7 +204,10 @@ clean-clone run of ``.ci/run`` where the row says so.
        their case from a PD release at tt only, since it costs three to
        five CPU-minutes a run (``make crossings`` runs it at every
        crossing).
-     - The time that ``.ci/run`` prints: CI_TIME.
+     - The time that ``.ci/run`` prints. A clean-clone run took 17 min 56 s
+       on eight cores and 116.3 CPU-minutes, within the 120 allowed but with
+       under 4 minutes to spare; coldstart (about 11 CPU-minutes a corner)
+       is the longest bench.
    * - RV-2
      - The rail dips to 1.32 to 1.34 V when the load connects at
        power-good, 20 to 40 mV above the 1.30 V falling threshold.

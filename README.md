@@ -16,31 +16,36 @@ The rectifier core (aalder_rect: pass devices, control capacitors and R_Q) is dr
 
 ## Results
 
-The whole macro is transistors at schematic level (kit devices, estimated wire loads, junction areas from the kit's MOS subcircuits). Nothing is drawn yet, so no figure below comes from an extracted layout. The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). The figures come from one run of `make test` (`signoff run signoff/aalder.toml`) on the schematic at all three corners, at the commit that precedes the documents' last update. pg_threshold shows the spread of 20 mismatch samples at each corner. A dash marks a corner that the row does not set, and model_charge_time waits for the model.
+The figures come from one clean-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at the commit that precedes the documents' last update. The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending with their three attempts, and model_charge_time waits for the model. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vce | min 65 % | 89.52 | 90.32 | 88.17 | vce |
-| vce_stretch (stretch) | min 80 % | 89.52 | - | - | vce |
-| pce | min 55 % | 79.77 | 81.21 | 77.41 | pce |
-| cold_start | max 2 V | 1.631 | 1.624 | 1.648 | coldstart |
-| pg_threshold | min 1.44, max 1.56 V | 1.499 to 1.511 (20 samples) | 1.5 to 1.512 (20 samples) | 1.498 to 1.509 (20 samples) | pgth |
-| pd_current | max 1 uA | - | - | 0.1649 | pdcurrent |
-| pd_current_stretch (stretch) | max 0.1 uA | 0.07387 | - | - | pdcurrent |
-| wakeup | max 20 us | 2.904 | 5.43 | 2.779 | wakeup |
-| iq | max 10 uA | 6.99 | - | - | iq |
-| device_stress | max 3.6 V | 3.361 | 3.195 | 3.526 | stress |
-| function_tt | min 1.5 V | 1.864 | - | - | chip |
-| function | min 1.5 V | 1.864 | 1.883 | 1.819 | chip |
-| bias_startup | max 10 us | 2.215 | 4.127 | 1.161 | biasstart |
+| vce | min 65 % | 90.2 | 90.91 | 88.52 | vce |
+| vce_stretch (stretch) | min 80 % | 90.2 | - | - | vce |
+| pce | min 55 % | 79.05 | 78.58 | 77.49 | pce |
+| cold_start | max 2 V | 1.631 | 1.625 | 1.647 | coldstart |
+| pg_threshold | min 1.44, max 1.56 V | 1.499 to 1.505 (20 samples) | 1.5 to 1.506 (20 samples) | 1.497 to 1.504 (20 samples) | pgth |
+| pd_current | max 1 uA | - | - | 0.1598 | pdcurrent |
+| pd_current_stretch (stretch) | max 0.1 uA | 0.07377 | - | - | pdcurrent |
+| wakeup | max 20 us | 7.268 | 15.16 | 4.552 | wakeup |
+| iq | max 10 uA | 6.234 | - | - | iq |
+| device_stress | max 3.6 V | 3.41 | 3.233 | 3.569 | stress |
+| function_tt | min 1.5 V | 1.895 | - | - | chip |
+| function | min 1.5 V | 1.895 | 1.888 | 1.853 | chip |
+| bias_startup | max 10 us | 2.304 | 4.284 | 1.205 | biasstart |
 | model_charge_time | max 15 % | not built | not built | not built | model |
-| load_held_off | min -0.1, max 0.1 V | 0.0005222 | 0.0005217 | 0.0006721 | chip |
-| load_off_asleep | min -0.1, max 0.1 V | 4.925e-07 | -3.283e-07 | 0.0001742 | chip |
+| load_held_off | min -0.1, max 0.1 V | 0.01105 | 0.01062 | 0.01443 | chip |
+| load_off_asleep | min -0.1, max 0.1 V | 9.283e-05 | 6.538e-05 | 0.0003932 | chip |
 | pg_falling | min 1.2, max 1.4 V | 1.3 | 1.296 | 1.302 | pgfall |
 | pg_single_rise | min 1, max 1 | 1 | 1 | 1 | pgload |
-| wake_from_sleep | max 20 us | 2.775 | 4.086 | 1.729 | wakeslept |
-
-The figures of every row at every corner, with mismatch where a row asks for it, are in the report of `signoff run` (build/signoff/aalder/spec/table.md). What is not met or not built yet is listed in signoff/pending, which CI prints.
+| wake_from_sleep | max 20 us | 7.946 | 17 | 5.062 | wakeslept |
+| ls_powerup_low | max 0.5 V | - | 0.3471 to 0.3757 (20 samples) | - | lsw |
+| comp_bias_loss | max 5 us | 1.478 | 1.642 | 1.237 | biasloss |
+| bias_ready_level (missed, pending) | min 85 % | 76.98 | 90.76 | 63.05 | readylevel |
+| bias_release_overshoot (missed, pending) | max 150 % | 314.7 | 289.7 | 363.9 | biasstart |
+| pg_load_margin (missed, pending) | min 1.4 V | 1.365 | 1.408 | 1.334 | pgload |
+| load_held_off_ramp | min -0.1, max 0.1 V | 0.02278 | 0.0205 | 0.03477 | biasstart |
+| vce, drawn-core configuration | min 65 % | 90.2 | 90.91 | 88.52 | vce (aalder_rect.toml) |
 
 ## Use
 
