@@ -25,7 +25,7 @@ VLOAD may carry at most 100 pF. With 15 kohm and 100 pF on VLOAD power-good rose
 
 From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY once its core current has reached its level and its loop has balanced. On a 100 us rail ramp READY rose at 0.83 / 1.07 / 0.72 V (tt / ss_cold / ff_hot), and after a PD release the generator's boost brought both taps within 50 mV in 2.6 / 6.4 / 0.9 us (biasstart, sign-off run). The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low. Its gate is pulled down by a limited current with a Miller capacitor to VLOAD, so VLOAD ramps over a few microseconds instead of sharing the store's charge at once.
 
-Power-good has hysteresis. The divider shorts 3 of its 15 upper units while PG is high, so it falls at about 1.30 V, between 1.2 V and the rail that the switch is sized for (1.4 V). If the comparator loses its bias current while enabled, PG falls within 2 us.
+Power-good has hysteresis. The divider shorts 3 of its 15 upper units while PG is high, so it falls at about 1.30 V, between 1.2 V and the rail that the switch is sized for (1.4 V). If the comparator loses its bias current while enabled, PG falls within 2 us (biasloss, sign-off run).
 
 In sleep the taps are pulled to the rails, so every floating gate returns to an off level through R_Q, and the bridge rectifies passively. Wake-up takes the level shifter, the bias start, the comparator's decision and the switch's ramp in turn.
 
@@ -56,7 +56,7 @@ The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to eac
 
 ## Layout
 
-The core is drawn by layout/aalder_rect.py with the kit's PCells and measures 193,960 um2. Each side is one leg cell placed twice, the second copy turned half a turn, so both floating gates of a side have the same wiring. The control capacitors are 10 um by 20 um cap_cmim units in rows that alternate between the two legs, inside a ring of dummy units tied to VSS, and each floating gate is a TopMetal1 spine on the top plates. The RF, VSTORE and VSS paths are stacked from Metal3 to TopMetal1, estimated at 0.41 ohm or less from pin to far finger at typical sheet resistance.
+The core is drawn by layout/aalder_rect.py with the kit's PCells and measures 193,960 um2 (aalder_rect.area_um2 in the sign-off run). Each side is one leg cell placed twice, the second copy turned half a turn, so both floating gates of a side have the same wiring. The control capacitors are 10 um by 20 um cap_cmim units in rows that alternate between the two legs, inside a ring of dummy units tied to VSS, and each floating gate is a TopMetal1 spine on the top plates. The RF, VSTORE and VSS paths are stacked from Metal3 to TopMetal1, estimated by hand from the drawn metal and the kit's typical sheet and via resistances at 0.41 ohm or less from pin to far finger. The extraction is capacitance only, so no bench sees this resistance.
 
 ![Drawn rectifier core](img/aalder_rect_layout.png)
 
