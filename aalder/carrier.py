@@ -22,8 +22,8 @@ LEGS = {1: "rf_p", 2: "rf_n"}
 # amplitude at each corner, read from earlier runs; the search corrects both,
 # and a corner not listed starts from the typical one. The stress case starts
 # its rail high on purpose, since it takes the rail as it comes.
-CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.455, 0.891), "ss_cold": (12.22, 0.909), "ff_hot": (12.51, 0.886)}},
-         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (6.9126, 0.807), "ss_cold": (6.81, 0.841), "ff_hot": (6.98, 0.781)}},
+CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.754, 0.891), "ss_cold": (12.22, 0.909), "ff_hot": (12.51, 0.886)}},
+         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (7.023, 0.807), "ss_cold": (6.81, 0.841), "ff_hot": (6.98, 0.781)}},
          "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (13.12, 0.95), "ss_cold": (13.36, 0.95), "ff_hot": (13.12, 0.95)},
                     "unsettled": True}}
 CARRIER_HZ = 13.56e6

@@ -33,7 +33,9 @@ tran 10n 260u 0 50n
 * so the search for its rising edge starts at 0.6 V.
 let ready_mid = v(xdut.READY) - 0.5*v(VSTORE)
 meas tran rail_live when v(VSTORE)=0.6 rise=1
-meas tran rail_cross when v(VSTORE)=1.2 rise=1
+* The active range starts at 1.2 V; the crossing is taken 10 mV short of it,
+* so that a ramp that ends at a 1.2 V rail still crosses it.
+meas tran rail_cross when v(VSTORE)=1.19 rise=1
 meas tran ready_ramp when ready_mid=0 rise=1 from=rail_live to=150u
 meas tran ready_rail_v find v(VSTORE) at=ready_ramp
 let start_ramp = ready_ramp - rail_cross
@@ -41,10 +43,13 @@ if start_ramp < 0
   let start_ramp = 0
 end
 
-* LOAD HELD OFF UNTIL POWER-GOOD
+* LOAD HELD OFF WHILE POWER-GOOD IS LOW
+* VLOAD counts only at points where PG is under half the rail, so a rail that
+* stays under the threshold, as at the crossings with a 1.2 V rail, is judged
+* over the whole ramp case rather than voiding the run.
 let pg_mid = v(PG) - 0.5*v(VSTORE)
-meas tran pg_ramp when pg_mid=0 rise=1 from=rail_live to=150u
-meas tran vload_ramp_v max v(VLOAD) from=0 to=pg_ramp
+let vload_pglow = v(VLOAD) * (pg_mid lt 0)
+meas tran vload_ramp_v max vload_pglow from=0 to=150u
 
 * RELEASE CASE
 let pdh_mid = v(xdut.PDH) - 0.5*v(VSTORE)

@@ -1,46 +1,52 @@
 AALDER READY against the final bias current on a 2 V/ms rail ramp
-.include ../cells/aalder_top.spice
+.include ../cells/aalder_compgen.spice
+.include ../cells/aalder_bias.spice
+
+* The bias block with its next stages: the generator on READY and IBG, and the
+* comparator's diode-connected 8/4 PMOS on IBC through a 0 V sense source.
+* The rest of the macro only loads the rail, which the source holds here, so
+* the bench is short enough for a mismatch run.
 
 * RAIL THROUGH 10 OHM, UP AT 2 V/MS AND HELD 100 US
 VRAIL RS 0 pwl(0 0 {vrail/2e3} {vrail})
 RRAIL RS VSTORE 10
 CST VSTORE 0 1n
 
-* COIL WITH NO EMF
-LCOIL RF_P RCX 1u
-RCOIL RCX RF_N 4.3
-* The tuning capacitor stays across the pins as in the application. Without it
-* biasstart on the extracted core ran for over 10 minutes at ff_hot after the
-* PD pulse, against 15 s with it.
-CTUNE RF_P RF_N 128p
-RBP RF_P 0 100meg
-RBN RF_N 0 100meg
+* PDH HELD LOW AS BY THE LEVEL SHIFTER WHILE AWAKE
+RPDH PDH 0 1k
 
-* ACTIVE, NO LOAD
-VDDL VDDL 0 {vdd}
-RPD PD 0 1k
-VREFS REFS 0 0.6
-RREF REFS VREF 10k
-CVL VLOAD 0 100p
+XMLOAD IBCL IBCL VSTORE VSTORE sg13_hv_pmos w=8u l=4u
+VIBC IBCL IBC 0
+XGEN VSTORE 0 READY IBG VBN VCN VBP VCP aalder_compgen
+XBIAS VSTORE 0 PDH READY IBC IBG aalder_bias
+* Wire loads as in aalder_top, and the load switch's two gates on READY
+CW_VBN VBN 0 30f
+CW_VCN VCN 0 60f
+CW_VBP VBP 0 30f
+CW_VCP VCP 0 60f
+CW_READY READY 0 20f
+CW_IBC IBC 0 10f
+CW_IBG IBG 0 10f
+XMRDN RDN READY 0 0 sg13_hv_nmos w=1.5u l=0.45u
+XMRDP RDN READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u
 
-XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
-.tran 50n {vrail/2e3 + 100u}
+.tran 50n {vrail/2e3 + 100u} 0 1u
 
 .control
-save v(VSTORE) v(xdut.READY) @n.xdut.xbias.xmn5.nsg13_hv_nmos[ids]
+save v(VSTORE) v(READY) i(VIBC)
 run
 
-* IBC is the drain current of the bias output that feeds the comparator.
-* Below about 0.6 V no gate switches and READY floats, so the search starts there.
-let ibc = @n.xdut.xbias.xmn5.nsg13_hv_nmos[ids]
-let ready_mid = v(xdut.READY) - 0.5*v(VSTORE)
-meas tran rail_live when v(VSTORE)=0.6 rise=1
+* The search starts at a 0.4 V rail, where XC3 still holds READY low at every
+* corner; at fast devices and 105 C READY already rises at a 0.57 V rail.
+let ibc = i(VIBC)
+let ready_mid = v(READY) - 0.5*v(VSTORE)
+meas tran rail_live when v(VSTORE)=0.4 rise=1
 meas tran tready when ready_mid=0 rise=1 from=rail_live
 meas tran ready_rail_v find v(VSTORE) at=tready
 meas tran ibc_ready find ibc at=tready
 let ibc_final = ibc[length(ibc)-1]
 let ready_level_pct = 100*ibc_ready/ibc_final
 let ibc_final_na = 1e9*ibc_final
-print ready_level_pct ibc_final_na
+print ready_level_pct ready_rail_v ibc_final_na
 .endc
 .end

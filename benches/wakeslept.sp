@@ -37,8 +37,14 @@ SPRE PRE VSTORE PREC 0 SWPRE
 .model SWPRE sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .tran 2n 36u 0 2n
 
+* STOP PROBE
+* The run ends once VLOAD passes 92 % of the rail, just after the 90 % point
+* that marks the switch on; a switch that never closes runs to 36 us.
+BSTOP STOPREF 0 v = 0.92*v(VSTORE)
+
 .control
-save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD) v(VDDL)
+save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD) v(VDDL) v(STOPREF)
+stop when v(VLOAD) > v(STOPREF)
 run
 let vd = v(RF_P) - v(RF_N)
 let on_mid = v(VLOAD) - 0.9*v(VSTORE)

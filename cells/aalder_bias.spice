@@ -35,18 +35,21 @@ XC1 armed VSS cap_cmim w=5u l=5u $ 37 fF holds armed low against rail coupling o
 * so a level detector checks the current itself too: XMN24 copies what XMN1
 * carries, which the outputs copy, and XMN25 with XR4 solves the core's equation
 * against it, so level rises only once the output current is near its value on
-* a rail that no longer starves the core.
+* a rail that no longer starves the core. Its margin at the final current is
+* set wide: with twelve legs and half these areas, 4 of 60 mismatch samples
+* (readylevel, tt, ss_cold, ff_hot) left level just under its trip and READY
+* low for good, which holds the whole macro off.
 XMP15 balance pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ copy of XMP4
 XMN16 balance nbias replica VSS sg13_hv_nmos w=16u l=4u $ replica of XMN2
 XR2 replica VSS VSS rhigh w=0.5u l=13u b=5 $ six legs against five in XR1, trips near 83 % of the core current
 XMN17 balance PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
 XC4 balance VSS cap_cmim w=3u l=3u $ 14 fF holds READY until the start-up overshoot has decayed
-XMN24 copy nbias VSS VSS sg13_hv_nmos w=2u l=4u $ half of XMN1
-XMP25 copy copy VSTORE VSTORE sg13_hv_pmos w=8u l=2u $ half of XMP4, same density
+XMN24 copy nbias VSS VSS sg13_hv_nmos w=4u l=8u $ half the W/L of XMN1, 32 um2 so that the copy matches to about 1.2 mV
+XMP25 copy copy VSTORE VSTORE sg13_hv_pmos w=16u l=4u $ half of XMP4 at the same density, 64 um2 for matching
 XMP26 copy pdhb VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u $ holds the copies off while asleep
-XMP27 level copy VSTORE VSTORE sg13_hv_pmos w=8u l=2u $ copy of XMP25
-XMN25 level nbias replica2 VSS sg13_hv_nmos w=8u l=4u $ twice XMN24, four units against the half-unit current
-XR4 replica2 VSS VSS rhigh w=0.5u l=13u b=11 $ twelve legs against five in XR1, eleven put READY above 1.05 V at ss -40 C
+XMP27 level copy VSTORE VSTORE sg13_hv_pmos w=16u l=4u $ copy of XMP25
+XMN25 level nbias replica2 VSS sg13_hv_nmos w=16u l=8u $ twice XMN24, 128 um2 for matching
+XR4 replica2 VSS VSS rhigh w=0.5u l=13u b=13 $ fourteen legs against five in XR1: level trips near 71 % of the final current, so mismatch cannot hold it low
 XMN28 level PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
 XC5 level VSS cap_cmim w=3u l=3u $ 14 fF, same as XC4
 

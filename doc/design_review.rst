@@ -228,13 +228,17 @@ clean-clone run of ``.ci/run`` where the row says so.
      - Degrade start-up and fault behaviour.
      - ALIVE is now the sense current into an 8 Mohm rhigh, so it falls
        within microseconds of losing IBC. READY waits for a level detector
-       in series with the balance detector. The tap and overshoot fixes
+       in series with the balance detector. The level detector first
+       tripped near 84 % of the final current (77 / 91 / 63 % on the ramp),
+       but the mismatch run showed READY stuck low in 4 of 60 samples; it
+       now trips near 71 %, with larger copies. The tap and overshoot fixes
        were tried three times each and are recorded in signoff/pending.
      - Row comp_bias_loss (biasloss, at most 5 us): PG falls 1.48 / 1.64 /
-       1.24 us after IBC stops. Rows bias_ready_level (77 / 91 / 63 %
-       against 85 %) and bias_release_overshoot (315 / 290 / 364 % against
-       150 %) stay pending; ``make tapstep`` gives 78 / 42 / 68 mV against
-       50 mV.
+       1.24 us after IBC stops. Rows bias_ready_level (51 / 61 / 42 %
+       against 85 %, single-bench runs) and bias_release_overshoot (315 /
+       290 / 364 % against 150 %) stay pending; ``make tapstep`` gives 78 /
+       42 / 68 mV against 50 mV. Row ready_mismatch holds READY to the
+       passive path's 1.15 V over 20 samples at each corner.
    * - RV-4
      - The asleep start of the carrier bench relied on a ``.nodeset`` and
        failed its operating point at a slow, hot crossing.
@@ -342,10 +346,19 @@ run of that target at the commit that added it, outside CI.
   which the sign-off corners hold (2.0, 1.6 and 3.0 V).
 - At the same two crossings biasstart printed its start-up time, but
   signoff voided the run, because the bench's load_held_off_ramp figure
-  measures up to the first PG edge and found none. The run's verdict was
-  SIGNOFF FAIL on bias_startup and wakeup for that reason. The bench should
-  measure VLOAD while PG is low instead of up to an edge; that change is
-  not made yet.
+  measured up to the first PG edge and found none. The run's verdict was
+  SIGNOFF FAIL on bias_startup and wakeup for that reason. The bench now
+  takes VLOAD at every point where PG is low, and enters the active range
+  at 1.19 V so that a ramp to a 1.2 V rail crosses it. Rerun with
+  ``signoff sim crossings/aalder_crossings.toml biasstart`` at ss_hot,
+  ff_hot_low and ff_hot_wcs: start-up 3.24 / 1.84 / 2.37 us, VLOAD while
+  PG was low at most 33 / 42 / 42 mV.
+- The same configuration now holds taps and readylevel too. At the five
+  crossings (one ``signoff sim`` run each, no mismatch) the taps' ratios
+  lay within 0.5996 to 0.6000, and READY rose at a rail of 0.57 to 0.84 V.
+  Its first run found no READY edge at ff_hot_wcs, because READY rose at
+  0.565 V while the search began at 0.6 V; the search now begins at
+  0.4 V.
 - No block stopped working and no row was missed by a figure, so no
   crossing became a sign-off row.
 
@@ -356,8 +369,25 @@ Mismatch and margins
   20 fixed-seed samples of the lsw bench's 20 us rail ramp to 1.6 V. PDH
   peaked at 0.35 to 0.38 V at ss_cold, 0.22 to 0.24 V at tt and 0.08 to
   0.11 V at ff_hot (single-bench runs), so CI runs the samples at ss_cold.
-- Sampled rows on the compensation taps' ratio and on READY's level have
-  not been built. Both are listed in signoff/pending.
+- The compensation taps (bench taps: bias, generator and extracted core
+  on a held rail, read at 1 ms) have four sampled rows with 20 samples at
+  each corner. taps_ratio_n and taps_ratio_p hold VBN / VCN and
+  (VSTORE - VBP) / (VSTORE - VCP) to 0.57 to 0.63; single-bench runs gave
+  0.5985 to 0.6016. taps_level_n and taps_level_p hold the spread of the
+  taps' rest level to a sigma of 15 mV, since a tap off by d moves each
+  conduction drop by d; single-bench runs gave 6.7 / 9.3 / 5.6 mV (NMOS)
+  and 6.3 / 11.9 / 4.5 mV (PMOS). The PMOS tap is widest at ss_cold; its
+  mirror chain (XMPM into XMND) has little headroom on a 1.6 V rail at
+  -40 C. The bench also prints each pass device's current per um with its
+  gate at the tap: 1.7 to 3.5 nA/um (NMOS) at tt, up to 14.6 nA/um at
+  ff_hot, where the 3 V drain adds DIBL that the replica at VCN does not
+  see.
+- READY (bench readylevel: the bias with its next stages on a 2 V/ms
+  ramp) has row ready_mismatch, the rail at READY within 1.15 V over 20
+  samples at each corner. Its first run found READY stuck low in 4 of 60
+  samples, which would hold the whole macro off; the level detector was
+  mended (doc/failures.md), and a single-bench run then gave 0.60 to
+  0.86 V with no failure.
 - device_stress keeps 31 mV of margin at ff_hot on the extracted core
   (3.569 V, a PMOS pass device from drain to gate), against 3.53 V on the
   schematic. The figure is taken at the largest carrier of the

@@ -117,3 +117,14 @@ Figures come from single-bench runs at tt, ss_cold and ff_hot with the core extr
 - The asleep start of the carrier bench needed gmin stepping at ss, 105 C after singular-matrix warnings in the divider string. It now takes nodesets from a 150 us transient with PD high and the carrier off.
 - wakeslept ran at 2.41 V peak asleep instead of 2.0 V. With its gain corrected to 14.5, wake from sleep at ss_cold went from 4.1 to 17.0 us against 20 us, most of it the slower switch turn-on.
 - A coldstart run whose PG never rose ran to 450 us and ended in errors that named no cause. It now stops once the carrier passes 2.0 V peak and prints that PG never rose.
+
+## Mismatch runs of the taps and READY
+Figures come from single-bench runs (`signoff sim ... --samples 20`) at tt, ss_cold and ff_hot with the core extracted.
+
+- READY stayed low for good in 4 of 60 mismatch samples of readylevel (1 at tt, 3 at ss_cold), and in 4 of 20 samples of the taps bench at ss_cold, so the generator and the load switch never started. The level detector's pull-up exceeded XMN25's sink by only about 11 % at the final current, while its 8 to 32 um2 copies mismatch by about 4 mV, some 15 % of current at -40 C. Doubling to quadrupling the copies' areas alone left 1 of 20 samples stuck at ss_cold; with fourteen legs in XR4 as well, 0 of 60 failed and READY came at a rail of 0.60 to 0.86 V. READY now rises at 42 to 61 % of the final current (bias_ready_level, open).
+- The taps bench read the PMOS side's ratio as 0.65 at 150 us. VCP carries 19 pF on the 11 Mohm string and was still settling, and the displacement current of the 20 C_c units pulled the tap. Read at 1 ms the ratio is 0.599 to 0.601. Moving the PMOS string into an n-well, tried first on the guess of a bulk effect in rhigh, changed nothing and was reverted.
+- readylevel found no READY edge at fast devices, 105 C and worst-case passives, because READY rose at a 0.57 V rail and the search began at 0.6 V. It now begins at 0.4 V, where READY is still held low at every corner.
+- biasstart voided its run at the crossings with a 1.2 V rail twice: first because load_held_off_ramp measured up to a PG edge that never comes, then because the rail never crossed 1.2 V exactly. VLOAD now counts while PG is low, and the active range is entered at 1.19 V.
+
+## CI cost
+- coldstart with `option reltol=1e-3` ran in 168 s against 925 s at tt, and printed a carrier of 1.635 V at PG against 1.631 V, but PG came at 53 us instead of 121 us: the rail's charge is the small difference of large forward and reverse currents, and the looser tolerance moved it. The bench keeps reltol 1e-4.
