@@ -1,9 +1,11 @@
 AALDER whole macro: cold start, power-good, load, sleep with carrier loss, wake
 .include ../cells/aalder_top.spice
 
-* The EMF is set for about 2.5 V peak at the pins (gain 15 from the vce bench
-* at tt) and stops from 18 to 38 us while the macro sleeps. PG rises by
-* 6.9 us at every corner, so VDDL rises at 10 us and PD is high from 14 to 41 us.
+* The EMF is 2.5 V over a gain of 15 that an earlier vce bench found at tt; the
+* tank sags under the rail's load, so the pins' peak over the last 2 us is
+* printed as vin_end_v. The carrier stops from 18 to 38 us while the macro
+* sleeps. PG rises by 6.9 us at every corner, so VDDL rises at 10 us and PD is
+* high from 14 to 41 us.
 * The run ends 21 us after the release, one microsecond past the wake-up limit.
 .param gain=15 amplitude=2.5
 
@@ -44,6 +46,8 @@ meas tran vrail_off find v(VSTORE) at=18u
 meas tran vrail_back find v(VSTORE) at=38u
 meas tran ton when on_mid=0 rise=1 from=41u
 meas tran vload_v find v(VLOAD) at=62u
+let vd = v(RF_P) - v(RF_N)
+meas tran vin_end_v max vd from=60u to=62u
 wrdata chip.dat v(VSTORE) v(VLOAD) v(PG) v(PD)
 let tpg_us = tpg*1e6
 let wake_us = (ton - 41u)*1e6

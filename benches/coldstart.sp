@@ -2,9 +2,11 @@ AALDER cold start from an empty rail
 .include ../cells/aalder_top.spice
 
 * The EMF ramps so that the tank goes from 1.5 V peak at 2 V/ms. The gain of
-* 15 from EMF to pins was read from the vce bench at tt. The amplitude is
-* measured at the pins, so the gain only sets the ramp rate.
-.param gain=15 start=1.5 rate=2e3
+* 14.05 from EMF to pins was read from this bench at tt, where PG rose at
+* 120.8 us with 1.631 V at the pins and the older gain of 15; with that gain
+* the pins started near 1.4 V and rose at about 1.9 V/ms. The amplitude is
+* measured at the pins, so the gain only sets the start and the rate.
+.param gain=14.05 start=1.5 rate=2e3
 
 * COIL, Q = 20 AT 13.56 MHZ
 BEMF EA RFN_C v = (start + rate*time)/gain * sin(2*pi*13.56e6*time)

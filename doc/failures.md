@@ -128,3 +128,4 @@ Figures come from single-bench runs (`signoff sim ... --samples 20`) at tt, ss_c
 
 ## CI cost
 - coldstart with `option reltol=1e-3` ran in 168 s against 925 s at tt, and printed a carrier of 1.635 V at PG against 1.631 V, but PG came at 53 us instead of 121 us: the rail's charge is the small difference of large forward and reverse currents, and the looser tolerance moved it. The bench keeps reltol 1e-4.
+- coldstart's EMF used the gain of 15 from an older vce bench, so the pins started near 1.4 V and rose at about 1.9 V/ms instead of 1.5 V at 2 V/ms, and PG came at 121 us at tt. With the gain of 14.05 that the bench itself shows at PG, PG comes at 69 / 65 / 85 us (tt / ss_cold / ff_hot), the carrier at PG reads 2, 8 and 1 mV higher, and the bench costs about 40 % less.
