@@ -20,8 +20,8 @@ def chip(data, output):
     axis.axvspan(18, 38, color="0.9", label="carrier off")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Cold start, sleep and wake at 2.5 V peak, tt (chip bench, schematic)")
-    axis.legend(loc="upper right", fontsize=8, ncol=5)
+    axis.set_title("Cold start, sleep and wake, tt (chip bench, extracted core)", fontsize=11)
+    axis.legend(loc="center right", fontsize=8, ncol=2)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
@@ -40,7 +40,7 @@ def steady(folder, output):
         top.plot(time, waves[name][keep], label=label, linewidth=1)
     top.set_ylabel("V")
     top.legend(fontsize=8, ncol=3)
-    top.set_title("Last three carrier cycles at 1.8 V peak, 100 uA, tt (vce bench, schematic)")
+    top.set_title("Last three carrier cycles, 1.8 V peak, 100 uA, tt (vce, extracted core)", fontsize=11)
     for leg, node, label in ((1, "rf_p", "PMOS on RF_P"), (2, "rf_n", "PMOS on RF_N")):
         signed = np.where(waves["vstore"] > waves[node], 1, -1) * waves[f"ids_p{leg}"]
         bottom.plot(time, 1e3 * signed[keep], label=label, linewidth=1)

@@ -4,8 +4,9 @@ AALDER whole macro: cold start, power-good, load, sleep with carrier loss, wake
 * The EMF is 2.5 V over a gain of 15 that an earlier vce bench found at tt; the
 * tank sags under the rail's load, so the pins' peak over the last 2 us is
 * printed as vin_end_v. The carrier stops from 18 to 38 us while the macro
-* sleeps. PG rises by 6.9 us at every corner, so VDDL rises at 10 us and PD is
-* high from 14 to 41 us.
+* sleeps. PG rose by 7.1 us at every corner in the sign-off run (4.9 / 7.0 /
+* 3.7 us at tt / ss_cold / ff_hot), so VDDL rises at 10 us and PD is high from
+* 14 to 41 us.
 * The run ends 21 us after the release, one microsecond past the wake-up limit.
 .param gain=15 amplitude=2.5
 

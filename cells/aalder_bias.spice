@@ -49,7 +49,7 @@ XMP25 copy copy VSTORE VSTORE sg13_hv_pmos w=16u l=4u $ half of XMP4 at the same
 XMP26 copy pdhb VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u $ holds the copies off while asleep
 XMP27 level copy VSTORE VSTORE sg13_hv_pmos w=16u l=4u $ copy of XMP25
 XMN25 level nbias replica2 VSS sg13_hv_nmos w=16u l=8u $ twice XMN24, 128 um2 for matching
-XR4 replica2 VSS VSS rhigh w=0.5u l=13u b=13 $ fourteen legs against five in XR1: level trips near 71 % of the final current, so mismatch cannot hold it low
+XR4 replica2 VSS VSS rhigh w=0.5u l=13u b=13 $ fourteen legs against five in XR1, so level trips near 71 % of the final current
 XMN28 level PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
 XC5 level VSS cap_cmim w=3u l=3u $ 14 fF, same as XC4
 

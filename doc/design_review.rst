@@ -42,9 +42,12 @@ First review
      - vce and pce print ``wake_vce_pct`` and ``wake_pce_pct``, a case that
        starts asleep and is released 2 us into the run. In the sign-off run
        they lie within 0.5 points of the steady case at every corner. With
-       the core drawn, CI runs this case at tt (VCE 89.9 % against 90.2 %,
-       PCE 80.5 % against 79.1 %), and at the five crossings vce's wake case
-       lay within 1.2 points of the steady one.
+       the core drawn, CI runs vce's case at tt alone (the last clean-clone
+       run: VCE 89.7 % against 89.1 %). pce's case left CI to save about
+       four CPU-minutes; the whole run that ``signoff run --only faults``
+       made just before gave PCE 80.2 % against 79.7 % at tt, and
+       ``python3 -m aalder.carrier pce`` runs it at every corner. At the five
+       crossings vce's wake case lay within 1.2 points of the steady one.
    * - DR-3
      - Cold start at ss, -40 C finishes above 2.0 V peak, since the taps take
        up to 300 us.
@@ -52,9 +55,14 @@ First review
      - READY by a 1.05 V rail, a start-up boost in the generator that stops
        within about 25 mV of the tap, and a 2 V/ms carrier ramp from 1.5 V.
      - The cold_start row at every corner; coldstart prints the rail at
-       READY, and biasstart the tap settling after READY. In the sign-off
-       run PG rose at 1.62 to 1.65 V peak, and the taps were within 50 mV
-       2.4 / 6.1 / 0.9 us after READY (tt / ss_cold / ff_hot).
+       READY, and biasstart the tap settling after READY. In the last
+       clean-clone run PG rose at 1.633 / 1.633 / 1.648 V peak, 69 / 65 /
+       85 us into the ramp, and the taps were within 50 mV 2.5 / 6.3 /
+       0.9 us after READY (tt / ss_cold / ff_hot). The ramp starts at 1.5 V
+       at the pins since the bench's gain was corrected (doc/failures.md);
+       the rail then rises fast enough that READY comes at 1.16 / 1.20 /
+       1.04 V, after the bias start-up of 7.3 / 11.5 / 4.7 us, not at
+       1.05 V.
    * - DR-4
      - The PMOS pass devices conduct backwards while the opposite RF node is
        held at 0 V.
@@ -201,13 +209,16 @@ clean-clone run of ``.ci/run`` where the row says so.
        macro; the extracted core is simulated with its fingers merged
        (140 fingers into 4 devices, every wiring capacitor kept); the
        carrier benches start from first guesses per corner, and CI runs
-       their case from a PD release at tt only, since it costs three to
-       five CPU-minutes a run (``make crossings`` runs it at every
-       crossing).
-     - The time that ``.ci/run`` prints. A clean-clone run took 17 min 56 s
-       on eight cores and 116.3 CPU-minutes, within the 120 allowed but with
-       under 4 minutes to spare; coldstart (about 11 CPU-minutes a corner)
-       is the longest bench.
+       vce's case from a PD release at tt only, since it costs three to
+       four CPU-minutes a run (``make crossings`` runs it at every
+       crossing); wakeslept stops once VLOAD is on, and coldstart's ramp
+       starts at the 1.5 V it states, which took its PG from 121 to 69 us
+       at tt.
+     - The time that ``.ci/run`` prints. The last clean-clone run took
+       13 min 55 s on eight cores and 87.1 CPU-minutes, with the mismatch
+       rows on the taps and READY added. The run before the coldstart
+       correction took 114.6. coldstart (about 6 CPU-minutes a corner)
+       is still the longest bench.
    * - RV-2
      - The rail dips to 1.32 to 1.34 V when the load connects at
        power-good, 20 to 40 mV above the 1.30 V falling threshold.
@@ -216,8 +227,8 @@ clean-clone run of ``.ci/run`` where the row says so.
        with 1 pF of Miller capacitance. The dip is mostly the tuned coil's
        source impedance (about 2.2 kohm) against the 15 kohm load, so the
        switch alone cannot reach 100 mV without breaking the 20 us wake-up.
-     - Row pg_load_margin (pgload.vrail_min_v, at least 1.40 V): 1.365 /
-       1.408 / 1.334 V, unmet at tt and ff_hot and listed in signoff/pending
+     - Row pg_load_margin (pgload.vrail_min_v, at least 1.40 V): 1.364 /
+       1.410 / 1.334 V in the last clean-clone run, unmet at tt and ff_hot and listed in signoff/pending
        with three attempts. PG rose once at every corner with 100 pF on
        VLOAD; with 200 pF the rail touched the falling threshold at ff_hot,
        so the datasheet allows 100 pF.
@@ -235,8 +246,8 @@ clean-clone run of ``.ci/run`` where the row says so.
        were tried three times each and are recorded in signoff/pending.
      - Row comp_bias_loss (biasloss, at most 5 us): PG falls 1.48 / 1.64 /
        1.24 us after IBC stops. Rows bias_ready_level (51 / 61 / 42 %
-       against 85 %, single-bench runs) and bias_release_overshoot (315 /
-       290 / 364 % against 150 %) stay pending; ``make tapstep`` gives 78 /
+       against 85 %) and bias_release_overshoot (321 / 276 / 377 % against
+       150 %, last clean-clone run) stay pending; ``make tapstep`` gives 78 /
        42 / 68 mV against 50 mV. Row ready_mismatch holds READY to the
        passive path's 1.15 V over 20 samples at each corner.
    * - RV-4
@@ -276,7 +287,9 @@ devices, 105 C, VDDL 1.08 V, rail 1.2 V, best-case passives), ss_cold_bcs
 (slow devices, -40 C, best-case passives), ff_hot_wcs (fast devices, 105 C,
 worst-case passives) and ff_cold (fast devices, -40 C, rail 3.0 V). The slow,
 cold crossing is the ss_cold sign-off corner. The figures below come from one
-run of that target at the commit that added it, outside CI.
+run of that target, outside CI, after READY's detector, coldstart's ramp and
+biasstart's measures were changed. The run ended SIGNOFF FAIL only because
+wakeup printed nothing at the two crossings with a 1.2 V rail.
 
 .. list-table::
    :header-rows: 1
@@ -293,31 +306,49 @@ run of that target at the commit that added it, outside CI.
      - 88.5
      - 90.9
      - 88.4
-     - 90.6
+     - 90.8
    * - vce from a wake, %
      - 88.1
      - 88.5
      - 91.1
      - 88.2
-     - 90.9
+     - 90.8
    * - Carrier peak at power-good, V (at most 2.0)
-     - 1.640
-     - 1.647
-     - 1.620
-     - 1.646
-     - 1.630
+     - 1.642
+     - 1.648
+     - 1.623
+     - 1.649
+     - 1.633
    * - Bias start-up, us (at most 10)
-     - 2.65, voided
-     - 1.44, voided
-     - 2.43
-     - 2.30
-     - 2.31
-   * - Rail at READY on a 100 us ramp, V
-     - 0.756
-     - 0.691
-     - 1.017
-     - 0.686
-     - 0.931
+     - 3.24
+     - 1.84
+     - 2.75
+     - 2.37
+     - 2.36
+   * - VLOAD while PG is low, mV (within 100)
+     - 33
+     - 42
+     - 16
+     - 42
+     - 17
+   * - Rail at READY on a 100 us ramp, V (biasstart)
+     - 0.701
+     - 0.635
+     - 0.964
+     - 0.647
+     - 0.868
+   * - Rail at READY on a 2 V/ms ramp, V (readylevel, at most 1.15)
+     - 0.667
+     - 0.614
+     - 0.838
+     - 0.565
+     - 0.731
+   * - Tap ratios, NMOS / PMOS side (0.57 to 0.63)
+     - 0.600 / 0.600
+     - 0.600 / 0.600
+     - 0.600 / 0.600
+     - 0.600 / 0.600
+     - 0.600 / 0.600
    * - Falling threshold, V (1.2 to 1.4)
      - 1.299
      - 1.302
@@ -327,12 +358,12 @@ run of that target at the commit that added it, outside CI.
    * - Wake-up, us (at most 20)
      - no wake
      - no wake
-     - 8.36
-     - 8.25
-     - 7.71
+     - 9.97
+     - 8.20
+     - 7.67
    * - Power-down current at 3.0 V, uA (at most 1)
      - 0.078
-     - 0.185
+     - 0.186
      - 0.094
      - 0.160
      - 0.081
@@ -344,21 +375,14 @@ run of that target at the commit that added it, outside CI.
   the 1.5 V power-good threshold. PG stays low there as designed, so the
   wakeup bench finds no wake-up. Wake-up needs a rail above power-good,
   which the sign-off corners hold (2.0, 1.6 and 3.0 V).
-- At the same two crossings biasstart printed its start-up time, but
-  signoff voided the run, because the bench's load_held_off_ramp figure
-  measured up to the first PG edge and found none. The run's verdict was
-  SIGNOFF FAIL on bias_startup and wakeup for that reason. The bench now
-  takes VLOAD at every point where PG is low, and enters the active range
-  at 1.19 V so that a ramp to a 1.2 V rail crosses it. Rerun with
-  ``signoff sim crossings/aalder_crossings.toml biasstart`` at ss_hot,
-  ff_hot_low and ff_hot_wcs: start-up 3.24 / 1.84 / 2.37 us, VLOAD while
-  PG was low at most 33 / 42 / 42 mV.
-- The same configuration now holds taps and readylevel too. At the five
-  crossings (one ``signoff sim`` run each, no mismatch) the taps' ratios
-  lay within 0.5996 to 0.6000, and READY rose at a rail of 0.57 to 0.84 V.
-  Its first run found no READY edge at ff_hot_wcs, because READY rose at
-  0.565 V while the search began at 0.6 V; the search now begins at
-  0.4 V.
+- In the first run of this target biasstart was voided at the same two
+  crossings, because its load_held_off_ramp figure measured up to a PG edge
+  that never came. It now takes VLOAD at every point where PG is low, and
+  enters the active range at 1.19 V, so that a ramp to a 1.2 V rail still
+  crosses it.
+- readylevel first found no READY edge at ff_hot_wcs, because READY rose
+  at a 0.565 V rail while the search began at 0.6 V. The search now begins
+  at 0.4 V.
 - No block stopped working and no row was missed by a figure, so no
   crossing became a sign-off row.
 
@@ -372,11 +396,11 @@ Mismatch and margins
 - The compensation taps (bench taps: bias, generator and extracted core
   on a held rail, read at 1 ms) have four sampled rows with 20 samples at
   each corner. taps_ratio_n and taps_ratio_p hold VBN / VCN and
-  (VSTORE - VBP) / (VSTORE - VCP) to 0.57 to 0.63; single-bench runs gave
-  0.5985 to 0.6016. taps_level_n and taps_level_p hold the spread of the
-  taps' rest level to a sigma of 15 mV, since a tap off by d moves each
-  conduction drop by d; single-bench runs gave 6.7 / 9.3 / 5.6 mV (NMOS)
-  and 6.3 / 11.9 / 4.5 mV (PMOS). The PMOS tap is widest at ss_cold; its
+  (VSTORE - VBP) / (VSTORE - VCP) to 0.57 to 0.63; the last clean-clone
+  run gave 0.5985 to 0.6016. taps_level_n and taps_level_p hold the spread
+  of the taps' rest level to a sigma of 15 mV, since a tap off by d moves
+  each conduction drop by d; the same run gave 6.7 / 9.3 / 5.6 mV (NMOS)
+  and 6.3 / 11.9 / 4.5 mV (PMOS) at tt / ss_cold / ff_hot. The PMOS tap is widest at ss_cold; its
   mirror chain (XMPM into XMND) has little headroom on a 1.6 V rail at
   -40 C. The bench also prints each pass device's current per um with its
   gate at the tap: 1.7 to 3.5 nA/um (NMOS) at tt, up to 14.6 nA/um at
@@ -386,8 +410,9 @@ Mismatch and margins
   ramp) has row ready_mismatch, the rail at READY within 1.15 V over 20
   samples at each corner. Its first run found READY stuck low in 4 of 60
   samples, which would hold the whole macro off; the level detector was
-  mended (doc/failures.md), and a single-bench run then gave 0.60 to
-  0.86 V with no failure.
+  mended (doc/failures.md), and the last clean-clone run gave 0.60 to
+  0.86 V with no failure. The same bench gives bias_ready_level, which
+  fell to 51 / 61 / 42 % with the wider margin (open).
 - device_stress keeps 31 mV of margin at ff_hot on the extracted core
   (3.569 V, a PMOS pass device from drain to gate), against 3.53 V on the
   schematic. The figure is taken at the largest carrier of the

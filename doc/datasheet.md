@@ -23,7 +23,7 @@ VLOAD may carry at most 100 pF. With 15 kohm and 100 pF on VLOAD power-good rose
 
 ## Operation
 
-From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY once its core current has reached its level and its loop has balanced. On a 100 us rail ramp READY rose at 0.83 / 1.07 / 0.72 V (tt / ss_cold / ff_hot), and after a PD release the generator's boost brought both taps within 50 mV in 2.6 / 6.4 / 0.9 us (biasstart, sign-off run). The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low. Its gate is pulled down by a limited current with a Miller capacitor to VLOAD, so VLOAD ramps over a few microseconds instead of sharing the store's charge at once.
+From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY once its core current has reached its level and its loop has balanced. On a 100 us rail ramp READY rose at 0.80 / 0.98 / 0.66 V (tt / ss_cold / ff_hot), and after a PD release the generator's boost brought both taps within 50 mV in 2.5 / 6.3 / 0.9 us (biasstart, sign-off run). The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low. Its gate is pulled down by a limited current with a Miller capacitor to VLOAD, so VLOAD ramps over a few microseconds instead of sharing the store's charge at once.
 
 Power-good has hysteresis. The divider shorts 3 of its 15 upper units while PG is high, so it falls at about 1.30 V, between 1.2 V and the rail that the switch is sized for (1.4 V). If the comparator loses its bias current while enabled, PG falls within 2 us (biasloss, sign-off run).
 
@@ -35,22 +35,26 @@ Every figure below is from the sign-off run of `make test` on a clean clone (`si
 
 | Parameter | Conditions | Value | Limit | Bench |
 |---|---|---|---|---|
-| Voltage conversion efficiency | 1.8 V peak, 100 uA from VSTORE | 90.2 / 90.9 / 88.5 % | at least 65 % | vce |
-| Voltage conversion efficiency, drawn-core configuration | as above, signoff/aalder_rect.toml | 90.2 / 90.9 / 88.5 % | at least 65 % | vce |
-| Power conversion efficiency | 2.0 V peak, 1 mA from VSTORE | 79.1 / 78.6 / 77.5 % | at least 55 % | pce |
-| Carrier peak at power-good, cold start | empty rail, quiescent load, 2 V/ms | 1.63 / 1.62 / 1.65 V | at most 2.0 V | coldstart |
+| Voltage conversion efficiency | 1.8 V peak, 100 uA from VSTORE | 89.1 / 90.9 / 88.5 % | at least 65 % | vce |
+| Voltage conversion efficiency, drawn-core configuration | as above, signoff/aalder_rect.toml | 89.1 / 90.9 / 88.5 % | at least 65 % | vce |
+| Power conversion efficiency | 2.0 V peak, 1 mA from VSTORE | 79.7 / 78.5 / 77.5 % | at least 55 % | pce |
+| Carrier peak at power-good, cold start | empty rail, quiescent load, carrier from 1.5 V peak at 2 V/ms | 1.63 / 1.63 / 1.65 V | at most 2.0 V | coldstart |
 | Rising power-good threshold | 20 mismatch samples a corner | 1.497 to 1.506 V | 1.44 to 1.56 V | pgth |
 | Falling power-good threshold | nominal | 1.300 / 1.296 / 1.302 V | 1.2 to 1.4 V | pgfall |
-| Active quiescent current | 2.0 V rail, tt, carrier off | 6.23 uA | at most 10 uA | iq |
+| Active quiescent current | 2.0 V rail, tt, carrier off | 6.25 uA | at most 10 uA | iq |
 | Power-down current | 3.0 V rail, ff_hot | 0.160 uA (0.089 uA in the bridge) | at most 1 uA | pdcurrent |
 | Power-down current | 3.0 V rail, tt | 0.074 uA | at most 0.1 uA (stretch) | pdcurrent |
-| Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 7.27 / 15.2 / 4.55 us | at most 20 us | wakeup |
-| Wake-up from a rail left by sleep | 2.0 V peak, 100 uA on VLOAD | 7.95 / 17.0 / 5.06 us | at most 20 us | wakeslept |
+| Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 7.39 / 15.4 / 4.56 us | at most 20 us | wakeup |
+| Wake-up from a rail left by sleep | 2.0 V peak, 100 uA on VLOAD | 8.12 / 14.3 / 5.15 us | at most 20 us | wakeslept |
 | Largest voltage on any device | 3.0 V peak, no load | 3.41 / 3.23 / 3.57 V | at most 3.6 V | stress |
 | VLOAD before power-good | empty rail, 15 kohm on VLOAD | 11 / 11 / 14 mV | within 0.1 V of 0 V | chip |
 | PDH on a rail ramp without VDDL | 20 us to 1.6 V, 20 mismatch samples, ss_cold | 0.35 to 0.38 V | at most 0.5 V | lsw |
 | PG after the comparator's bias stops | PG falling from IBC loss | 1.48 / 1.64 / 1.24 us | at most 5 us | biasloss |
-| Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.365 / 1.408 / 1.334 V | at least 1.40 V, unmet | pgload |
+| Rail at READY | 2 V/ms rail ramp, 20 mismatch samples a corner | 0.70 to 0.73 / 0.80 to 0.86 / 0.60 to 0.66 V | at most 1.15 V | readylevel |
+| Bias current at READY, against its final value | 2 V/ms rail ramp | 51 / 61 / 42 % | at least 85 %, unmet | readylevel |
+| Spread of the taps' rest level | sigma of 20 mismatch samples, NMOS / PMOS side | 6.7 / 9.3 / 5.6 mV, 6.3 / 11.9 / 4.5 mV | at most 15 mV | taps |
+| Tap ratios VBN / VCN and (VSTORE - VBP) / (VSTORE - VCP) | 20 mismatch samples a corner | 0.5985 to 0.6016 | 0.57 to 0.63 | taps |
+| Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.364 / 1.410 / 1.334 V | at least 1.40 V, unmet | pgload |
 
 The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to each PMOS floating gate, which the carrier bench prints from the extraction (fgn1_wiring_ff, fgp1_wiring_ff). The model of the storage charge time is not built yet, so its comparison with the transistors is missing.
 
@@ -62,7 +66,7 @@ The core is drawn by layout/aalder_rect.py with the kit's PCells and measures 19
 
 ## Plots
 
-Made by `make plots` (aalder/plots.py) from the chip and vce benches at tt, with the core extracted.
+Made by `make plots` (aalder/plots.py) from one run of the chip and vce benches at tt, with the core extracted. The chip bench's EMF gives about 2.1 V peak at the pins under the rail's load (vin_end_v, 2.107 V at its end).
 
 ![Cold start, sleep and wake](img/chip_tt.png)
 
@@ -71,7 +75,7 @@ Made by `make plots` (aalder/plots.py) from the chip and vce benches at tt, with
 ## Limitations
 
 - The rail dips to 1.334 V at ff_hot when a 15 kohm load connects at power-good, 32 mV above the falling threshold instead of 100 mV. The dip comes from the tuned coil's source impedance, not from the switch.
-- READY rises at 77 / 91 / 63 % of the final bias current on a 2 V/ms ramp (85 % is the aim), and IBC peaks at about three times its final value for 1 us after a PD release, while READY is still low.
+- READY rises at 51 / 61 / 42 % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened. IBC peaks at about three times its final value for 1 us after a PD release, while READY is still low.
 - After a 1 V rail step the taps are still up to 78 mV off their levels 60 us later (make tapstep, schematic core).
 - device_stress keeps 31 mV of margin at ff_hot. The figure is the PMOS pass device's drain-to-gate voltage at the specification's largest carrier (3.0 V peak), no load and 105 C, where the rail is highest. The gate's swing is set by the ratio of matched capacitor units. The kit's cap_cmim mismatch (1 % over the square root of the area in um2) puts that ratio's spread near 0.03 %, about 1 mV of the swing, and the carrier search holds the amplitude within 1 % of 3.0 V. By hand, one PMOS input unit fewer (w_in from 0.25 to 0.23) would lower that voltage by about 80 mV at some cost in efficiency; it has not been drawn or simulated.
 - The macro's operating point converges only through ngspice's transient fallback at tt, so every figure is taken from a transient after the latches have settled.
