@@ -214,11 +214,12 @@ clean-clone run of ``.ci/run`` where the row says so.
        crossing); wakeslept stops once VLOAD is on, and coldstart's ramp
        starts at the 1.5 V it states, which took its PG from 121 to 69 us
        at tt.
-     - The time that ``.ci/run`` prints. The last clean-clone run took
-       13 min 55 s on eight cores and 87.1 CPU-minutes, with the mismatch
-       rows on the taps and READY added. The run before the coldstart
-       correction took 114.6. coldstart (about 6 CPU-minutes a corner)
-       is still the longest bench.
+     - The time that ``.ci/run`` prints. The last two clean-clone runs,
+       with the mismatch rows on the taps and READY added and the same
+       circuits, took 13 min 55 s and 15 min 31 s on eight cores, and 87.1
+       and 96.5 CPU-minutes. The run before the coldstart correction took
+       114.6. coldstart (about 6 CPU-minutes a corner) is still the
+       longest bench.
    * - RV-2
      - The rail dips to 1.32 to 1.34 V when the load connects at
        power-good, 20 to 40 mV above the 1.30 V falling threshold.
