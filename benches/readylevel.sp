@@ -15,7 +15,7 @@ CST VSTORE 0 1n
 * PDH HELD LOW AS BY THE LEVEL SHIFTER WHILE AWAKE
 RPDH PDH 0 1k
 
-XMLOAD IBCL IBCL VSTORE VSTORE sg13_hv_pmos w=8u l=4u
+XMLOAD IBCL IBCL VSTORE VSTORE sg13_hv_pmos w=8u l=4u $ as XMBIAS of aalder_comp
 VIBC IBCL IBC 0
 XGEN VSTORE 0 READY IBG VBN VCN VBP VCP aalder_compgen
 XBIAS VSTORE 0 PDH READY IBC IBG aalder_bias
@@ -27,8 +27,8 @@ CW_VCP VCP 0 60f
 CW_READY READY 0 20f
 CW_IBC IBC 0 10f
 CW_IBG IBG 0 10f
-XMRDN RDN READY 0 0 sg13_hv_nmos w=1.5u l=0.45u
-XMRDP RDN READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u
+XMRDN RDN READY 0 0 sg13_hv_nmos w=1.5u l=0.45u $ as XMNB of aalder_loadsw
+XMRDP RDN READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ as XMPB of aalder_loadsw
 
 .tran 50n {vrail/2e3 + 100u} 0 1u
 

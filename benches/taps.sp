@@ -26,7 +26,7 @@ RRFN RFNS RF_N 10
 RPDH PDH 0 1k
 
 * NEXT STAGES: THE COMPARATOR'S IBC INPUT IS A DIODE-CONNECTED 8/4 PMOS
-XMLOAD IBC IBC VSTORE VSTORE sg13_hv_pmos w=8u l=4u
+XMLOAD IBC IBC VSTORE VSTORE sg13_hv_pmos w=8u l=4u $ as XMBIAS of aalder_comp
 
 XRECT RF_P RF_N VSTORE 0 VBN VCN VBP VCP aalder_rect
 XGEN VSTORE 0 READY IBG VBN VCN VBP VCP aalder_compgen

@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -81,24 +79,18 @@ def test_netlist_without_the_core_fails(tmp_path):
 
 # ASLEEP START FROM A SETTLED TRANSIENT
 
-def settled_raw():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    folder = Path(__file__).parent.parent / "build" / "tests"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(CASES / "settle.sp", folder / "settle.sp")
-    (folder / "settle.raw").unlink(missing_ok=True)
-    subprocess.run(["ngspice", "-b", "settle.sp"], cwd=folder, check=True, capture_output=True)
-    return folder / "settle.raw"
+@pytest.fixture
+def settled_raw(ngspice_case):
+    return ngspice_case("settle.sp", "settle.raw")
 
 
-def test_last_point_of_a_settled_divider():
-    voltages = carrier.final_voltages(settled_raw())
+def test_last_point_of_a_settled_divider(settled_raw):
+    voltages = carrier.final_voltages(settled_raw)
     assert voltages == pytest.approx({"a": 2.0, "b": 1.0}, abs=1e-6)
 
 
-def test_raw_cut_short_fails(tmp_path):
-    text = settled_raw().read_text().rstrip("\n").splitlines()
+def test_raw_cut_short_fails(tmp_path, settled_raw):
+    text = settled_raw.read_text().rstrip("\n").splitlines()
     short = tmp_path / "short.raw"
     short.write_text("\n".join(text[:-1]) + "\n")
     with pytest.raises(carrier.BenchError, match="complete last point"):
@@ -107,8 +99,8 @@ def test_raw_cut_short_fails(tmp_path):
         carrier.final_voltages(tmp_path / "absent.raw")
 
 
-def test_raw_with_a_nan_fails(tmp_path):
-    text = settled_raw().read_text()
+def test_raw_with_a_nan_fails(tmp_path, settled_raw):
+    text = settled_raw.read_text()
     head, values = text.split("Values:\n")
     lines = values.rstrip("\n").split("\n")
     lines[-2] = "\tnan"

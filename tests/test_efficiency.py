@@ -1,6 +1,4 @@
 import math
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -36,15 +34,8 @@ def test_divider_pce_is_the_resistor_ratio():
     assert result["amplitude_v"] == pytest.approx(1.6, rel=2e-3)
 
 
-def test_divider_from_ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    folder = Path(__file__).parent.parent / "build" / "tests"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(CASES / "divider.sp", folder / "divider.sp")
-    (folder / "divider.dat").unlink(missing_ok=True)
-    subprocess.run(["ngspice", "-b", "divider.sp"], cwd=folder, check=True, capture_output=True)
-    waves = efficiency.read_wrdata(folder / "divider.dat", NAMES)
+def test_divider_from_ngspice(ngspice_case):
+    waves = efficiency.read_wrdata(ngspice_case("divider.sp", "divider.dat"), NAMES)
     result = efficiency.conversion(waves, 20)
     assert result["pce_pct"] == pytest.approx(75.0, abs=0.2)
     assert result["pin_uw"] == pytest.approx(1e6 * 1.6 ** 2 / 2 / 4e3, rel=0.01)
