@@ -214,10 +214,10 @@ clean-clone run of ``.ci/run`` where the row says so.
        crossing); wakeslept stops once VLOAD is on, and coldstart's ramp
        starts at the 1.5 V it states, which took its PG from 121 to 69 us
        at tt.
-     - The time that ``.ci/run`` prints. The last two clean-clone runs,
+     - The time that ``.ci/run`` prints. The last three clean-clone runs,
        with the mismatch rows on the taps and READY added and the same
-       circuits, took 13 min 55 s and 15 min 31 s on eight cores, and 87.1
-       and 96.5 CPU-minutes. The run before the coldstart correction took
+       circuits, took 13 min 33 s to 15 min 31 s on eight cores, and 84.4
+       to 96.5 CPU-minutes. The run before the coldstart correction took
        114.6. coldstart (about 6 CPU-minutes a corner) is still the
        longest bench.
    * - RV-2
