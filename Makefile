@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/aalder.toml
 
-.PHONY: setup chip test pytest signoff bench lock clean plots gensweep leakage tapstep crossings
+.PHONY: setup chip test pytest signoff bench lock clean plots records gensweep leakage tapstep crossings
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -38,11 +38,19 @@ lock:
 clean:
 	rm -rf build
 
-# datasheet plots, from the chip and vce benches at tt (schematic)
-plots: setup
-	signoff sim $(CONFIG) chip --corner tt
-	signoff sim $(CONFIG) vce --corner tt
-	python3 -m aalder.plots --chip build/signoff/aalder.sim.chip/spec/chip/tt/chip.dat --vce build/signoff/aalder.sim.vce/spec/vce/tt
+# model records against amplitude, outside CI: about 40 CPU-minutes
+records: setup extract
+	signoff sim $(CONFIG) records --corner tt --out build/signoff/records
+
+# datasheet plots, from the runs at tt
+TEMPERATURES := -40,-10,27,65,105
+plots: setup extract
+	signoff sim $(CONFIG) chip --corner tt --out build/signoff/plots-chip
+	signoff sim $(CONFIG) vce --corner tt --out build/signoff/plots-vce
+	signoff sim $(CONFIG) pgth pgfall pdcurrent --corner tt --samples 0 --at temp=$(TEMPERATURES) --out build/signoff/plots-temperature
+	test -f build/signoff/records/spec/records/tt/records_model.csv || $(MAKE) records
+	python3 -m aalder.plots --chip build/signoff/plots-chip/spec/chip/tt/chip.dat --vce build/signoff/plots-vce/spec/vce/tt \
+	  --records build/signoff/records/spec/records/tt --temperatures build/signoff/plots-temperature/spec
 
 # runs outside CI, recorded in doc/design_review.rst
 gensweep leakage tapstep: setup

@@ -267,16 +267,38 @@ clean-clone run of ``.ci/run`` where the row says so.
        iq and pdcurrent take the bridge's share from its own rail ammeter.
      - vce on the extracted core (aalder_rect.toml): 89.1 / 90.9 / 88.6 %.
        The sign-off figures of every bench come from the extracted core.
+   * - RV-6
+     - "2.0 V peak" was reached with three different EMFs, because the tank
+       sags under load, and READY came late in the charge, so a model that
+       fixed the amplitude or balanced charge alone would miss by far more
+       than 15 %.
+     - The model's one comparison with the transistors is void.
+     - One EMF per corner, found by the carrier search for 2.0 V peak with
+       the store charged and only the quiescent load (gain 13.7 to 14.0),
+       drives both the model and the transistor run. The tank is a
+       Thevenin source with a complex impedance. PG comes from the bias's
+       start-up progress and the comparator's integrator, both fitted on
+       rail steps and charge-shaped rails.
+     - Row model_charge_time (bench model, at most 15 %): 4.8 / 13.6 /
+       6.6 % in single-bench runs of the extracted core (tt / ss_cold /
+       ff_hot; see the model section below).
    * - RV-7
      - A divider tap one unit off moves the falling threshold only to about
        1.24 or 1.36 V, inside pg_falling's window.
      - The fault would not be caught.
-     - Three planted faults, each a patch in tests/faults that leaves a
-       window.
+     - Four planted faults, each a patch in tests/faults that leaves a
+       window. The fourth is in a block that the model is fitted from.
      - hysteresis_at_top.patch: pg_falling reads 1.476 to 1.480 V.
        enable_without_pg.patch: load_held_off_ramp reads 1.58 to 1.59 V.
        cap_on_other_leg.patch (layout): LVS finds 9 cap_cmim units on one
        side against 8 and unmatched fgn1 and fgn2.
+       tap_one_unit_low.patch (the comparator's tap, not the hysteresis
+       tap of the case above, taken 9 of 25 units above VSS instead of
+       10): pg_falling reads 1.446 V at
+       tt, and the model's fitted V_PG moved from 1.473 to 1.670 V. The
+       transistor charge to PG went from 6.70 to 8.82 us, and the model
+       found no PG within 200 us, because its rail ends near 1.66 V
+       (model and pgfall benches, single runs at tt on a patched copy).
 
 Crossings
 ---------

@@ -129,3 +129,16 @@ Figures come from single-bench runs (`signoff sim ... --samples 20`) at tt, ss_c
 ## CI cost
 - coldstart with `option reltol=1e-3` ran in 168 s against 925 s at tt, and printed a carrier of 1.635 V at PG against 1.631 V, but PG came at 53 us instead of 121 us: the rail's charge is the small difference of large forward and reverse currents, and the looser tolerance moved it. The bench keeps reltol 1e-4.
 - coldstart's EMF used the gain of 15 from an older vce bench, so the pins started near 1.4 V and rose at about 1.9 V/ms instead of 1.5 V at 2 V/ms, and PG came at 121 us at tt. With the gain of 14.05 that the bench itself shows at PG, PG comes at 69 / 65 / 85 us (tt / ss_cold / ff_hot), the carrier at PG reads 2, 8 and 1 mV higher, and the bench costs about 40 % less.
+
+## The model and its charge time
+Figures come from single runs of the model bench (`signoff sim signoff/aalder.toml model --corner C`) with the core extracted, unless a line says otherwise.
+
+- A Thevenin tank with a real source resistance left 63 mV rms between the fitted and the simulated pins' peak. The tank is detuned by the pins' own capacitance, so its source impedance is complex. With the in-phase and quadrature parts of the bridge's input current at the carrier, the fit of G, R_th and X_th leaves 0.5 to 1.3 mV rms, with about 610 + j810 ohm at every corner.
+- A closed-form switch with a sharp conduction window (R_on, a threshold that the gate offset lowers) missed the output current by 100 to 300 uA near the rail's end point. A smooth switch, a softened headroom over an on-resistance, with the drop and the resistance moving with gate offset and rail, fits the forward current within the weight of 10 uA plus 3 %. The reverse charge is fitted apart, square law in the gate drive.
+- The passive bridge delivered about 110 uA between a 1.2 and a 1.5 V rail in the sweep but about 160 uA in the transistor charge. During a fast charge the RF mean rises with the rail and couples w_in into each floating gate, which R_Q drains only over about 10 us, so the gates sit 0.12 to 0.19 V above their taps. The bridge sweep now takes the gate offset as an input (taps from sources), and the model carries that lag.
+- The bias start-up as a fixed delay after a READY level missed READY in the charge by microseconds. As a progress integral of dt over the start-up time at the present rail, fitted on rail steps and on charge-shaped rails, it places READY within 0.2 us (5.08 against 5.28 us at tt).
+- The comparator is slow, and decides later the longer it was held low. An integrator of the overdrive, with a floor and a start at a share of the bias's progress, fits the sweeps within 1.3 to 2.8 % rms. At ss_cold the fit runs into its lower bound for V_PG (1.2 V), which makes it a delay rather than a threshold, and the charge's 2.3 us from READY to PG is still longer than any sweep shows: the model comes 13.6 % early there.
+- A bridge sweep at fixed gate offsets of 0 to 0.6 V was dominated by reverse conduction at ff_hot, where V_B is 0.25 V, and the forward fit failed. The offsets are now shares of the corner's V_B plus the lag.
+- With the taps' rise after READY in the charge, the model was 24 % (and, before the reverse fit was rescaled, 67 %) slow at ff_hot. In that transistor run the NMOS taps overshot to 0.38 V while the PMOS side trailed at 0.25 V, and the bridge kept delivering what the symmetric sweep shows at the lag alone. The charge now leaves the rise out until PG, which moves tt from -6.7 to -4.8 % and ff_hot from 24 to 6.6 %.
+- The fit of the reverse charge failed at ss_cold, where most points lie between 1e-24 and 1e-15 C. Points under 1 fC a cycle are left out, and Q_0 is fitted as its logarithm from six starts.
+- Two `signoff sim` runs of the same bench at different corners share one run folder, which each empties first, so the second wiped the first. Parallel corners now get `--out`.
