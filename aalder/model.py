@@ -325,7 +325,7 @@ def fit_pins(sweep, reverse):
     return Fit(["C_in", "beta"], solution, rms, "A")
 
 
-def fit_bridge(sweep):
+def fit_bridge(sweep, limit=3.0):
     amplitude, rail, gate = sweep["amplitude_v"], sweep["rail_v"], sweep["gate_v"]
     forward = sweep["iout_a"] + CARRIER_HZ * sweep["qrev_c"]
     weight = 10e-6 + 0.03 * np.abs(forward)
@@ -336,8 +336,8 @@ def fit_bridge(sweep):
     best = None
     for drop in (-0.5, 0.0, 0.3):
         try:
-            candidate = fit(residual, names, [1000.0, 1.0, 0.0, drop, 0.5, 0.5], [10.0, -10, -10, -3, -3, -3],
-                            [1e6, 10, 10, 3, 3, 3], 1.0, "of the weight", limit=3.0)
+            candidate = fit(residual, names, [1000.0, 1.0, 0.0, drop, 0.5, 0.5], [10.0, -10, -10, -6, -6, -6],
+                            [1e6, 10, 10, 6, 6, 6], 1.0, "of the weight", limit=limit)
         except ModelError:
             continue
         if best is None or candidate.rms < best.rms:
@@ -459,8 +459,12 @@ def line(x, y, names, unit):
     return Fit(names, np.array([coefficients[1], coefficients[0]]), rms, unit)
 
 
-def build(folder):
-    """Fit every mechanism from the sweep files in folder."""
+def build(folder, bridge_limit=3.0):
+    """Fit every mechanism from the sweep files in folder.
+
+    bridge_limit is the largest rms error of the bridge's forward current,
+    in units of 10 uA plus 3 %, that the fit may leave.
+    """
     bridge_sweep = read_sweep(folder, "bridge")
     rail_sweep = read_sweep(folder, "rail")
     ramps = read_sweep(folder, "ramp")
@@ -470,7 +474,7 @@ def build(folder):
     tank = fit_tank(bridge_sweep)
     reverse, alpha = fit_reverse(bridge_sweep)
     reverse = Fit(reverse.names + ["alpha"], np.append(reverse.values, alpha), reverse.rms, reverse.unit)
-    bridge = fit_bridge(bridge_sweep)
+    bridge = fit_bridge(bridge_sweep, bridge_limit)
     pins = fit_pins(bridge_sweep, reverse)
     bias = fit_bias(rail_sweep, ramps)
     comparator = fit_comparator(ramps, steps, bias)

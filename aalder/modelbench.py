@@ -35,6 +35,9 @@ SWEEP_CYCLES = 60
 # Extra bridge runs at the generator's level widen the sweep to the pins'
 # range of 0.8 to 3.0 V peak; the EMF scales are shares of the 2.0 V one.
 RECORD_EMFS = ((0.45, (0.3, 0.6)), (1.6, (1.5, 2.2, 2.8)))
+# One bridge form over 0.6 to 3.1 V peak fits less closely than over the
+# charge's range; the records print its rms and put transistor points beside.
+RECORD_BRIDGE_LIMIT = 6.0
 RECORD_AMPLITUDES = np.round(np.arange(0.8, 3.01, 0.1), 2)
 RECORD_LOADS = ((100e-6, "100u"), (1e-3, "1m"))
 POINT_AMPLITUDES = (1.2, 2.0, 3.0)
@@ -192,7 +195,7 @@ def report(built):
         print(f"* {group}: " + "  ".join(f"{name} {value:.4g}" for name, value in values.items() if np.isscalar(value)))
 
 
-def sweeps(setting, emf, extra_emfs=()):
+def sweeps(setting, emf, extra_emfs=(), bridge_limit=3.0):
     """Every block sweep of the model at one corner, written as CSV files into the run's folder."""
     folder = setting["dir"]
     steps = rail_sweep(setting)
@@ -207,7 +210,7 @@ def sweeps(setting, emf, extra_emfs=()):
     for scale, rails in extra_emfs:
         rows += bridge_sweep(setting, scale * emf, legs, level, rails, [level], f"bridge{scale:g}_")
     write(folder, "bridge", rows)
-    built = model.build(folder)
+    built = model.build(folder, bridge_limit)
     report(built)
     return built
 
@@ -235,7 +238,7 @@ def main_records(setting):
     legs = carrier.pass_devices([setting["netlist"]])
     params, _ = carrier.search(setting, CHARGED, legs)
     emf = params["emf"]
-    built = sweeps(setting, emf, RECORD_EMFS)
+    built = sweeps(setting, emf, RECORD_EMFS, RECORD_BRIDGE_LIMIT)
     curves = []
     for amplitude in RECORD_AMPLITUDES:
         row = {"amplitude_v": amplitude}

@@ -131,11 +131,11 @@ def temperature_plots(folder, thresholds, current):
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     temperature, value = by_temperature(folder, "pdcurrent", "ipd_ua")
-    axis.semilogy(temperature, 1e3 * value, "o-", linewidth=1, markersize=4)
+    axis.plot(temperature, 1e3 * value, "o-", linewidth=1, markersize=4)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("current from a 3.0 V rail (nA)")
     axis.set_title("Power-down current, tt (extracted core)", fontsize=11)
-    axis.grid(alpha=0.3, which="both")
+    axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(current)
 

@@ -274,7 +274,7 @@ clean-clone run of ``.ci/run`` where the row says so.
        than 15 %.
      - The model's one comparison with the transistors is void.
      - One EMF per corner, found by the carrier search for 2.0 V peak with
-       the store charged and only the quiescent load (gain 13.7 to 14.0),
+       the store charged and only the quiescent load (gain 13.3 to 13.9),
        drives both the model and the transistor run. The tank is a
        Thevenin source with a complex impedance. PG comes from the bias's
        start-up progress and the comparator's integrator, both fitted on

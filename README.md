@@ -59,15 +59,16 @@ Two commands do everything on a fresh machine, from this folder:
 | Command | What it does |
 |---|---|
 | `make chip` | The main job: the whole macro at tt from an empty rail through power-good, load, sleep with a carrier loss, and wake, with its figures |
-| `make test` | The tests: unit tests of the efficiency, netlist, finger-merge and layout-rule code, then the layout, its extraction, and `signoff run` whole on every configuration in signoff/ |
+| `make test` | The tests: unit tests of the efficiency, model, netlist, finger-merge and layout-rule code, then the layout, its extraction, and `signoff run` whole on every configuration in signoff/ |
 
-Both make a Python environment in build/venv first (numpy, pytest, matplotlib). Other targets:
+Both make a Python environment in build/venv first (numpy, scipy, pytest, matplotlib). Other targets:
 
 | Target | What it does |
 |---|---|
 | `make bench BENCH=vce CORNER=ss_cold` | One bench at one corner |
 | `make gds` | The drawn core, build/gds/aalder_rect.gds (never committed) |
 | `make extract` | Magic's extraction of the core through signoff, then its fingers merged into build/extracted/aalder_rect_merged.spice |
+| `make records` | The model's VCE, PCE and charge time against amplitude with transistor points beside them, outside CI (about half an hour on one core) |
 | `make plots`, `make layout-plot` | The datasheet's plots in doc/img |
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (crossings/aalder_crossings.toml) |
 | `make gensweep`, `make leakage`, `make tapstep` | Records kept outside CI, at ss_cold and ff_hot |
@@ -82,8 +83,8 @@ The project needs ngspice, Magic, Netgen and KLayout (a Python with the klayout 
 |---|---|
 | cells/ | One SPICE subcircuit a block, and aalder_top.spice, the macro |
 | layout/ | aalder_rect.py, the drawn core; rules.py, the own check of LU.b and the wide-metal spacing; plot.py |
-| benches/ | ngspice decks, one a bench; carrier.sp is the steady-state carrier bench that aalder/carrier.py drives |
-| aalder/ | The efficiency code, the carrier bench's search, netlist flattening, the finger merge of the extraction, and the plots |
+| benches/ | ngspice decks, one a bench; carrier.sp is the steady-state carrier bench that aalder/carrier.py drives, and bridge.sp and railstep.sp are the block sweeps that aalder/modelbench.py drives |
+| aalder/ | The efficiency code, the carrier bench's search, the model (model.py) and its bench (modelbench.py), netlist flattening, the finger merge of the extraction, and the plots |
 | tests/ | Unit tests; tests/cases holds the inputs written for them, tests/faults the planted faults |
 | signoff/ | The configurations, the locked limits and the pending list |
 | crossings/ | The configuration of the crossing runs |

@@ -21,6 +21,18 @@ VDDL and the logic that drives PD must stay powered throughout sleep, from a sup
 
 VLOAD may carry at most 100 pF. With 15 kohm and 100 pF on VLOAD power-good rose once at every corner; with 200 pF the rail touched the falling threshold at ff_hot (pgload, single-bench runs on the extracted core).
 
+## Operating conditions
+
+| Condition | Range | Note |
+|---|---|---|
+| Carrier at the pins | 0.8 to 3.0 V peak differential, 13.56 MHz | below about 1.3 V peak the rail stays under 1.2 V and only the passive path acts |
+| Coil and tank | 1 uH, 4.3 ohm (Q = 20), 128 pF across the pins | the benches' coil; the tank is detuned to 13.56 MHz by the pins' own 2.4 to 2.6 pF |
+| Storage capacitor on VSTORE | 1 nF or more | every figure is for 1 nF |
+| Capacitance on VLOAD | at most 100 pF | with 200 pF the rail touched the falling threshold at ff_hot |
+| VDDL | 1.08 to 1.32 V, or absent | must stay powered through sleep, from a supply other than VLOAD |
+| VREF | 0.6 V from at most 10 kohm | sets the 1.5 V rising threshold |
+| Temperature | -40 to 105 C | |
+
 ## Operation
 
 From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY once its core current has reached its level and its loop has balanced. On a 100 us rail ramp READY rose at 0.80 / 0.98 / 0.66 V (tt / ss_cold / ff_hot), and after a PD release the generator's boost brought both taps within 50 mV in 2.5 / 6.3 / 0.9 us (biasstart, sign-off run). The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low. Its gate is pulled down by a limited current with a Miller capacitor to VLOAD, so VLOAD ramps over a few microseconds instead of sharing the store's charge at once.
@@ -56,7 +68,33 @@ Every figure below is from the sign-off run of `make test` on a clean clone (`si
 | Tap ratios VBN / VCN and (VSTORE - VBP) / (VSTORE - VCP) | 20 mismatch samples a corner | 0.5985 to 0.6016 | 0.57 to 0.63 | taps |
 | Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.364 / 1.410 / 1.334 V | at least 1.40 V, unmet | pgload |
 
-The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to each PMOS floating gate, which the carrier bench prints from the extraction (fgn1_wiring_ff, fgp1_wiring_ff). The model of the storage charge time is not built yet, so its comparison with the transistors is missing.
+The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to each PMOS floating gate, which the carrier bench prints from the extraction (fgn1_wiring_ff, fgp1_wiring_ff).
+
+## Model
+
+aalder/model.py is a behavioural model of the macro in numpy and scipy. Its parameters are fitted at each corner from block sweeps that the model bench runs on the extracted core, and it is compared with the transistors on one figure, the time to charge a 1 nF store from 0 V to power-good at 2.0 V peak.
+
+The carrier is one EMF per corner, the one that the carrier search finds for 2.0 V peak at the pins with the store charged and only the quiescent load. The same EMF drives the model and the transistor run. It is 0.1426 / 0.1491 / 0.1459 V (tt / ss_cold / ff_hot), a gain of 13.9 / 13.3 / 13.7 to the pins at that load. Under the charge's heavier load the pins start near 1.0 V peak.
+
+| Mechanism | Model | Fitted from |
+|---|---|---|
+| Coil and tank | Thevenin source, G times the EMF behind R_th + j X_th; the bridge's carrier current is 2 P_in / A in phase and its input capacitance in quadrature | bridge sweep: G = 11.9, R_th = 610 to 616 ohm, X_th = 804 to 811 ohm, 0.5 to 1.3 mV rms |
+| Bridge | a pair of compensated switches, a softened headroom A - V - V_d over an on-resistance, with V_d and R_on moving with the gate offset g and the rail | bridge sweep over rail (0.3 to 1.85 V) and g (0 to V_B + 0.15 V), taps from sources |
+| Reverse leakage | charge per cycle Q_0 (g - g_0 + k_v V) squared, softened below g_0 | bridge sweep, 0.20 to 0.34 rms in ln Q |
+| Passive path and gate lag | g is the lag of the floating gates behind the rising RF mean (w_in = 0.28 to 0.29), drained through R_Q (tau_Q = 11 / 23 / 6.9 us) | bridge sweep and a 0.1 V tap step |
+| Bias start-up | READY when the integral of dt over t_0 + k / (V - V_R) reaches one | rail steps and charge-shaped rails |
+| Comparator | integrates V - V_PG from a share beta of the bias's progress, down to a floor, and decides at K | charge-shaped rails and rail steps, 1.3 to 2.8 % rms |
+| Quiescent and asleep currents | linear in the rail | rail steps with PD low and high |
+
+The charge leaves out the taps' rise after READY. With it the model came out 24 % slow at ff_hot, where the transistors kept delivering the current that the symmetric sweep shows at the lag alone (doc/failures.md).
+
+| Corner | READY, model / transistors | PG, model / transistors | charge_error_pct (at most 15 %) |
+|---|---|---|---|
+| tt | 5.08 / 5.28 us | 6.37 / 6.70 us | 4.8 |
+| ss_cold | 7.31 / 7.30 us | 8.32 / 9.63 us | 13.6 |
+| ff_hot | 3.32 / 3.54 us | 6.15 / 5.77 us | 6.6 |
+
+These come from single runs of the model bench at each corner (`signoff sim signoff/aalder.toml model --corner C`) with the core extracted. At ss_cold the comparator's fit settles at its lower bound for V_PG (1.2 V), which makes it a delay rather than a threshold, and the transistors take 2.3 us from READY to PG, longer than any sweep shows, so the model is early there.
 
 ## Layout
 
@@ -66,11 +104,21 @@ The core is drawn by layout/aalder_rect.py with the kit's PCells and measures 19
 
 ## Plots
 
-Made by `make plots` (aalder/plots.py) from one run of the chip and vce benches at tt, with the core extracted. The chip bench's EMF gives about 2.1 V peak at the pins under the rail's load (vin_end_v, 2.107 V at its end).
+`make plots` (aalder/plots.py) makes these from runs at tt with the core extracted: the chip and vce benches, pgth, pgfall and pdcurrent swept over temperature, and `make records`. The chip bench's EMF gives about 2.1 V peak at the pins under the rail's load (vin_end_v, 2.107 V at its end).
 
 ![Cold start, sleep and wake](img/chip_tt.png)
 
 ![Steady carrier cycles and the PMOS currents](img/carrier_tt.png)
+
+In the next two plots the lines are the model's and the dots the transistors' (`make records`, one run at tt). The transistor points of efficiency come from the carrier search at each amplitude and load, and those of the charge time from the whole macro with the EMF scaled from the 2.0 V one.
+
+![VCE and PCE against amplitude](img/efficiency_tt.png)
+
+![Charge time against amplitude](img/charge_tt.png)
+
+![Power-good thresholds against temperature](img/thresholds_tt.png)
+
+![Power-down current against temperature](img/pd_current_tt.png)
 
 ## Limitations
 
