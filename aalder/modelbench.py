@@ -41,7 +41,7 @@ RECORD_BRIDGE_LIMIT = 6.0
 RECORD_AMPLITUDES = np.round(np.arange(0.8, 3.01, 0.1), 2)
 RECORD_LOADS = ((100e-6, "100u"), (1e-3, "1m"))
 POINT_AMPLITUDES = (1.2, 2.0, 3.0)
-CHARGE_AMPLITUDES = (1.8, 2.0, 2.5, 3.0)
+CHARGE_AMPLITUDES = (1.8, 2.0, 2.5, 3.0)    # at 1.8 V the charged rail may stay under the threshold
 
 
 def run(setting, bench, params, tag, vectors, extra=(), control=("run",)):
@@ -265,7 +265,11 @@ def main_records(setting):
             except carrier.BenchError as error:
                 print(f"* no transistor point at {amplitude} V and {1e6 * load:.4g} uA: {error}")
     for amplitude in CHARGE_AMPLITUDES:
-        pg, _, _ = transistor_charge(setting, emf * amplitude / 2.0)
+        try:
+            pg, _, _ = transistor_charge(setting, emf * amplitude / 2.0)
+        except carrier.BenchError as error:
+            print(f"* no transistor charge time at {amplitude} V: {error}")
+            continue
         points.append({"kind": "charge", "amplitude_v": amplitude, "load_a": 0.0, "vce_pct": float("nan"),
                        "pce_pct": float("nan"), "charge_us": 1e6 * pg})
     write(setting["dir"], "records_transistor", points)

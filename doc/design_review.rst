@@ -214,12 +214,11 @@ clean-clone run of ``.ci/run`` where the row says so.
        crossing); wakeslept stops once VLOAD is on, and coldstart's ramp
        starts at the 1.5 V it states, which took its PG from 121 to 69 us
        at tt.
-     - The time that ``.ci/run`` prints. The last three clean-clone runs,
-       with the mismatch rows on the taps and READY added and the same
-       circuits, took 13 min 33 s to 15 min 31 s on eight cores, and 84.4
-       to 96.5 CPU-minutes. The run before the coldstart correction took
-       114.6. coldstart (about 6 CPU-minutes a corner) is still the
-       longest bench.
+     - The time that ``.ci/run`` prints. With the model bench (4.0 / 5.5 /
+       4.4 CPU-minutes) and the fourth fault added, a clean-clone run took
+       17 min 57 s on eight cores and 100.6 CPU-minutes, against 84.4 to
+       96.5 in the three runs before. coldstart (about 6 CPU-minutes a
+       corner) is still the longest bench.
    * - RV-2
      - The rail dips to 1.32 to 1.34 V when the load connects at
        power-good, 20 to 40 mV above the 1.30 V falling threshold.
@@ -280,8 +279,8 @@ clean-clone run of ``.ci/run`` where the row says so.
        start-up progress and the comparator's integrator, both fitted on
        rail steps and charge-shaped rails.
      - Row model_charge_time (bench model, at most 15 %): 4.8 / 13.6 /
-       6.6 % in single-bench runs of the extracted core (tt / ss_cold /
-       ff_hot; see the model section below).
+       5.7 % in the clean-clone run (tt / ss_cold / ff_hot; see the model
+       section below).
    * - RV-7
      - A divider tap one unit off moves the falling threshold only to about
        1.24 or 1.36 V, inside pg_falling's window.
@@ -444,3 +443,26 @@ Mismatch and margins
   puts the ratio's spread near 0.03 %, about 1 mV. We keep the row as it is
   and record it here; one PMOS input unit fewer would lower the figure by an
   estimated 80 mV and has not been drawn.
+
+Model
+-----
+
+The model bench (aalder/modelbench.py, row model_charge_time) finds the
+corner's EMF for 2.0 V peak with the store charged, runs the whole macro from
+an empty 1 nF store to PG with it, and then the block sweeps: seven rail steps,
+seven rising rails, three asleep rails, a tap step and twenty bridge runs over
+rail and gate offset. The figures below come from that bench in the
+clean-clone run of ``.ci/run``, with the core extracted, except the CPU time,
+which is from single runs.
+
+- READY, model against transistors: 5.08 / 5.28 us (tt), 7.31 / 7.30 us
+  (ss_cold), 3.27 / 3.54 us (ff_hot). PG: 6.37 / 6.70, 8.32 / 9.63 and
+  6.10 / 5.77 us, so charge_error_pct is 4.8 / 13.6 / 5.7 %. The bridge's
+  fit at ff_hot has its drop V_d0 at -5.9 V with R_0 at 10 kohm, which makes
+  the switch nearly linear in its headroom over the swept range.
+- Each run took 4.0 / 5.5 / 4.4 CPU-minutes on its own.
+- The comparator's fit at ss_cold ends at its lower bound for V_PG. The
+  transistors take 2.3 us from READY to PG there, against 0.7 to 1.8 us on
+  the rising rails of the sweep, which is most of the 13.6 %.
+- The charge leaves the taps' rise after READY out of the model. The reasons
+  and the other failures met on the way are in doc/failures.md.

@@ -16,7 +16,7 @@ The rectifier core (aalder_rect: pass devices, control capacitors and R_Q) is dr
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at the commit that precedes the documents' last update. The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples, or the sigma of those samples where the row is held to a sigma. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending with their three attempts, and model_charge_time waits for the model. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS.
+The figures come from one clean-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at the commit that precedes the documents' last update. The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples, or the sigma of those samples where the row is held to a sigma. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending, and marked out of reach in signoff/aalder.toml with their three attempts in doc/attempts. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The figures come from one clean-clone run of `.ci/run` (`make test`, which runs 
 | function_tt | min 1.5 V | 1.895 | - | - | chip |
 | function | min 1.5 V | 1.895 | 1.888 | 1.853 | chip |
 | bias_startup | max 10 us | 2.492 | 4.68 | 1.275 | biasstart |
-| model_charge_time | max 15 % | not built | not built | not built | model |
+| model_charge_time | max 15 % | 4.818 | 13.57 | 5.717 | model |
 | load_held_off | min -0.1, max 0.1 V | 0.01105 | 0.01063 | 0.01443 | chip |
 | load_off_asleep | min -0.1, max 0.1 V | 9.55e-05 | 6.372e-05 | 0.0003869 | chip |
 | pg_falling | min 1.2, max 1.4 V | 1.3 | 1.296 | 1.302 | pgfall |

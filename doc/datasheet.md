@@ -28,7 +28,7 @@ VLOAD may carry at most 100 pF. With 15 kohm and 100 pF on VLOAD power-good rose
 | Carrier at the pins | 0.8 to 3.0 V peak differential, 13.56 MHz | below about 1.3 V peak the rail stays under 1.2 V and only the passive path acts |
 | Coil and tank | 1 uH, 4.3 ohm (Q = 20), 128 pF across the pins | the benches' coil; the tank is detuned to 13.56 MHz by the pins' own 2.4 to 2.6 pF |
 | Storage capacitor on VSTORE | 1 nF or more | every figure is for 1 nF |
-| Capacitance on VLOAD | at most 100 pF | with 200 pF the rail touched the falling threshold at ff_hot |
+| Capacitance on VLOAD | at most 100 pF | see the pin notes above |
 | VDDL | 1.08 to 1.32 V, or absent | must stay powered through sleep, from a supply other than VLOAD |
 | VREF | 0.6 V from at most 10 kohm | sets the 1.5 V rising threshold |
 | Temperature | -40 to 105 C | |
@@ -67,6 +67,7 @@ Every figure below is from the sign-off run of `make test` on a clean clone (`si
 | Spread of the taps' rest level | sigma of 20 mismatch samples, NMOS / PMOS side | 6.7 / 9.3 / 5.6 mV, 6.3 / 11.9 / 4.5 mV | at most 15 mV | taps |
 | Tap ratios VBN / VCN and (VSTORE - VBP) / (VSTORE - VCP) | 20 mismatch samples a corner | 0.5985 to 0.6016 | 0.57 to 0.63 | taps |
 | Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.364 / 1.410 / 1.334 V | at least 1.40 V, unmet | pgload |
+| Charge time, model against transistors | 1 nF from 0 V to PG, one EMF a corner for 2.0 V peak | 4.8 / 13.6 / 5.7 % | at most 15 % | model |
 
 The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to each PMOS floating gate, which the carrier bench prints from the extraction (fgn1_wiring_ff, fgp1_wiring_ff).
 
@@ -92,9 +93,9 @@ The charge leaves out the taps' rise after READY. With it the model came out 24 
 |---|---|---|---|
 | tt | 5.08 / 5.28 us | 6.37 / 6.70 us | 4.8 |
 | ss_cold | 7.31 / 7.30 us | 8.32 / 9.63 us | 13.6 |
-| ff_hot | 3.32 / 3.54 us | 6.15 / 5.77 us | 6.6 |
+| ff_hot | 3.27 / 3.54 us | 6.10 / 5.77 us | 5.7 |
 
-These come from single runs of the model bench at each corner (`signoff sim signoff/aalder.toml model --corner C`) with the core extracted. At ss_cold the comparator's fit settles at its lower bound for V_PG (1.2 V), which makes it a delay rather than a threshold, and the transistors take 2.3 us from READY to PG, longer than any sweep shows, so the model is early there.
+These come from the model bench in the clean-clone sign-off run, with the core extracted. At ss_cold the comparator's fit settles at its lower bound for V_PG (1.2 V), which makes it a delay rather than a threshold, and the transistors take 2.3 us from READY to PG, longer than any sweep shows, so the model is early there.
 
 ## Layout
 
@@ -120,6 +121,8 @@ In the next two plots the lines are the model's and the dots the transistors' (`
 
 ![Power-down current against temperature](img/pd_current_tt.png)
 
+From -40 to 105 C at tt the rising threshold moves from 1.5028 to 1.5016 V and the falling one from 1.3000 to 1.3005 V (pgth and pgfall with `--at temp`). The power-down current from a 3.0 V rail is 88 / 81 / 74 / 71 / 94 nA at -40 / -10 / 27 / 65 / 105 C, of which 63 to 88 nA flows in the level shifter and 27 nA in the bridge at 105 C (pdcurrent).
+
 ## Limitations
 
 - The rail dips to 1.334 V at ff_hot when a 15 kohm load connects at power-good, 32 mV above the falling threshold instead of 100 mV. The dip comes from the tuned coil's source impedance, not from the switch.
@@ -127,4 +130,5 @@ In the next two plots the lines are the model's and the dots the transistors' (`
 - After a 1 V rail step the taps are still up to 78 mV off their levels 60 us later (make tapstep, schematic core).
 - device_stress keeps 31 mV of margin at ff_hot. The figure is the PMOS pass device's drain-to-gate voltage at the specification's largest carrier (3.0 V peak), no load and 105 C, where the rail is highest. The gate's swing is set by the ratio of matched capacitor units. The kit's cap_cmim mismatch (1 % over the square root of the area in um2) puts that ratio's spread near 0.03 %, about 1 mV of the swing, and the carrier search holds the amplitude within 1 % of 3.0 V. By hand, one PMOS input unit fewer (w_in from 0.25 to 0.23) would lower that voltage by about 80 mV at some cost in efficiency; it has not been drawn or simulated.
 - The macro's operating point converges only through ngspice's transient fallback at tt, so every figure is taken from a transient after the latches have settled.
+- The model's charge time is 13.6 % early at ss_cold, where the comparator takes longer from READY to PG in the charge than in any sweep. Its bridge form fits the charge's range within 0.2 to 0.9 of the weight (10 uA plus 3 %), and the wider range of the records only within 3.5, so the records' curves stand beside transistor points.
 - The items still open are listed in signoff/pending.

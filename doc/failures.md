@@ -139,6 +139,8 @@ Figures come from single runs of the model bench (`signoff sim signoff/aalder.to
 - The bias start-up as a fixed delay after a READY level missed READY in the charge by microseconds. As a progress integral of dt over the start-up time at the present rail, fitted on rail steps and on charge-shaped rails, it places READY within 0.2 us (5.08 against 5.28 us at tt).
 - The comparator is slow, and decides later the longer it was held low. An integrator of the overdrive, with a floor and a start at a share of the bias's progress, fits the sweeps within 1.3 to 2.8 % rms. At ss_cold the fit runs into its lower bound for V_PG (1.2 V), which makes it a delay rather than a threshold, and the charge's 2.3 us from READY to PG is still longer than any sweep shows: the model comes 13.6 % early there.
 - A bridge sweep at fixed gate offsets of 0 to 0.6 V was dominated by reverse conduction at ff_hot, where V_B is 0.25 V, and the forward fit failed. The offsets are now shares of the corner's V_B plus the lag.
-- With the taps' rise after READY in the charge, the model was 24 % (and, before the reverse fit was rescaled, 67 %) slow at ff_hot. In that transistor run the NMOS taps overshot to 0.38 V while the PMOS side trailed at 0.25 V, and the bridge kept delivering what the symmetric sweep shows at the lag alone. The charge now leaves the rise out until PG, which moves tt from -6.7 to -4.8 % and ff_hot from 24 to 6.6 %.
+- With the taps' rise after READY in the charge, the model was 24 % (and, before the reverse fit was rescaled, 67 %) slow at ff_hot. In that transistor run the NMOS taps overshot to 0.38 V while the PMOS side trailed at 0.25 V, and the bridge kept delivering what the symmetric sweep shows at the lag alone. The charge now leaves the rise out until PG, which moved tt from -6.7 to -4.8 % and ff_hot from 24 to 6.6 % in single runs. With the bridge fit's bounds on its drop widened from 3 to 6 V, ff_hot reads 5.7 % in the clean-clone run.
 - The fit of the reverse charge failed at ss_cold, where most points lie between 1e-24 and 1e-15 C. Points under 1 fC a cycle are left out, and Q_0 is fitted as its logarithm from six starts.
 - Two `signoff sim` runs of the same bench at different corners share one run folder, which each empties first, so the second wiped the first. Parallel corners now get `--out`.
+- The first records run failed its bridge fit: over 0.6 to 3.1 V peak the one switch form leaves 3.5 of the weight, above the charge bench's bound of 3. The records bench allows 6 and prints the rms, and the datasheet shows transistor points beside each curve. Its second run stopped at the transistor charge at 1.8 V peak, where PG never rose within 40 us; such a point is now printed as missing.
+- The sign-off run read each out_of_reach entry as a file name, and the three rows with their attempts written inline came out as errors. The attempts are now files in doc/attempts.
