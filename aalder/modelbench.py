@@ -173,7 +173,9 @@ def transistor_charge(setting, emf, tstop=40e-6):
                                              f"wrdata {data.name} {' '.join(COLD.values())}"])
     waves = efficiency.read_wrdata(data, list(COLD))
     time = waves["time"]
-    pg = crossing(time, waves["pg"] - 0.5 * waves["vstore"], 0.1e-6)
+    # PG is timed at half the rail, or at 0.9 V on a rail above 1.8 V, so that
+    # the edge lies before the run's stop at 1.0 V.
+    pg = crossing(time, waves["pg"] - np.minimum(0.5 * waves["vstore"], 0.9), 0.1e-6)
     ready = crossing(time, waves["ready"] - 0.5 * waves["vstore"], 0.1e-6)
     if not np.isfinite(pg):
         raise carrier.BenchError(f"PG did not rise within {1e6 * tstop:.3g} us of the carrier")

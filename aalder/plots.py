@@ -83,6 +83,17 @@ def efficiency_curves(folder, output):
     figure.savefig(output)
 
 
+def finish(figure, axis, xlabel, ylabel, title, output, legend=True):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=11)
+    if legend:
+        axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def charge_curve(folder, output):
     curves = table(Path(folder) / "records_model.csv")
     points = table(Path(folder) / "records_transistor.csv")
@@ -90,13 +101,8 @@ def charge_curve(folder, output):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.plot(curves["amplitude_v"], curves["charge_us"], linewidth=1, label="model")
     axis.plot(points["amplitude_v"][mine], points["charge_us"][mine], "o", markersize=4, label="transistors")
-    axis.set_xlabel("carrier at the pins, store charged (V peak)")
-    axis.set_ylabel("1 nF from 0 V to PG (us)")
-    axis.set_title("Charge time, tt (records, extracted core)", fontsize=11)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axis, "carrier at the pins, store charged (V peak)", "1 nF from 0 V to PG (us)",
+           "Charge time, tt (records, extracted core)", output)
 
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -121,23 +127,13 @@ def temperature_plots(folder, thresholds, current):
     for bench, name, label in (("pgth", "vrise_v", "rising"), ("pgfall", "vfall_v", "falling")):
         temperature, value = by_temperature(folder, bench, name)
         axis.plot(temperature, value, "o-", linewidth=1, markersize=4, label=label)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("rail at the PG edge (V)")
-    axis.set_title("Power-good thresholds, tt (schematic blocks)", fontsize=11)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(thresholds)
+    finish(figure, axis, "temperature (C)", "rail at the PG edge (V)", "Power-good thresholds, tt (schematic blocks)", thresholds)
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     temperature, value = by_temperature(folder, "pdcurrent", "ipd_ua")
     axis.plot(temperature, 1e3 * value, "o-", linewidth=1, markersize=4)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("current from a 3.0 V rail (nA)")
-    axis.set_title("Power-down current, tt (extracted core)", fontsize=11)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(current)
+    finish(figure, axis, "temperature (C)", "current from a 3.0 V rail (nA)", "Power-down current, tt (extracted core)", current,
+           legend=False)
 
 
 def main():

@@ -42,21 +42,14 @@ def test_missing_sweep_file_fails(tmp_path):
         model.read_sweep(tmp_path, "rail")
 
 
-def test_garbled_sweep_file_fails(tmp_path):
-    write_rail(tmp_path, "rail_v,ready_s,iq_a,vb_v\n0.8,6.1e-6,2.2e-6,0.39\n1.0,#REF!,2.6e-6,0.39\n")
-    with pytest.raises(model.ModelError, match="not numeric"):
-        model.read_sweep(tmp_path, "rail")
-
-
-def test_sweep_file_without_a_column_fails(tmp_path):
-    write_rail(tmp_path, "rail_v,ready_s,iq_a\n0.8,6.1e-6,2.2e-6\n")
-    with pytest.raises(model.ModelError, match="lacks vb_v"):
-        model.read_sweep(tmp_path, "rail")
-
-
-def test_sweep_file_with_a_failed_measure_fails(tmp_path):
-    write_rail(tmp_path, "rail_v,ready_s,iq_a,vb_v\n0.8,nan,2.2e-6,0.39\n")
-    with pytest.raises(model.ModelError, match="not finite"):
+@pytest.mark.parametrize("text, message", [
+    ("rail_v,ready_s,iq_a,vb_v\n0.8,6.1e-6,2.2e-6,0.39\n1.0,#REF!,2.6e-6,0.39\n", "not numeric"),
+    ("rail_v,ready_s,iq_a\n0.8,6.1e-6,2.2e-6\n", "lacks vb_v"),
+    ("rail_v,ready_s,iq_a,vb_v\n0.8,nan,2.2e-6,0.39\n", "not finite"),
+], ids=["garbled", "column missing", "failed measure"])
+def test_bad_sweep_file_fails(tmp_path, text, message):
+    write_rail(tmp_path, text)
+    with pytest.raises(model.ModelError, match=message):
         model.read_sweep(tmp_path, "rail")
 
 

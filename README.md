@@ -16,7 +16,7 @@ The rectifier core (aalder_rect: pass devices, control capacitors and R_Q) is dr
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at the commit that precedes the documents' last update. The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples, or the sigma of those samples where the row is held to a sigma. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending, and marked out of reach in signoff/aalder.toml with their three attempts in doc/attempts. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS.
+The figures come from one clean-clone run of `.ci/run` (`make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at the commit that precedes the documents' last update. The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples, or the sigma of those samples where the row is held to a sigma. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending, and marked out of reach in signoff/aalder.toml with their three attempts in doc/attempts. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS. Each of the four planted faults in tests/faults (three in circuits, one of them in a block that the model is fitted from, and one in the layout) fails its row in that run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 AALDER rectifies a 13.56 MHz carrier from a coil onto a storage rail, VSTORE, and switches that rail to the sensor supply, VLOAD, once power-good has risen. Its pass devices have quasi-floating gates whose threshold is cancelled by a replica-derived compensation voltage, so the bridge conducts over most of each half cycle with no threshold drop. PD puts the macro to sleep: bias, comparator, divider and compensation are cut and the load is switched off, while the bridge still charges the store passively.
 
-The rectifier core (pass devices, control capacitors and R_Q) is drawn and extracted, and every figure below is simulated with that extraction in ngspice, with the kit's models. The other blocks are schematics with estimated wire loads. signoff labels the rows of the macro's configuration "on the schematic" because of those blocks. The run of each figure is named beside it.
+The rectifier core (pass devices, control capacitors and R_Q) is drawn and extracted, and every figure below is simulated with that extraction in ngspice, with the kit's models. The other blocks are schematics with estimated wire loads. signoff labels the rows of the macro's configuration "on the schematic" because of those blocks. The run of each figure is named beside it. Figures of the model (aalder/model.py) are marked as such, in the model section and in the records plots.
 
 ## Pins
 
@@ -116,6 +116,8 @@ In the next two plots the lines are the model's and the dots the transistors' (`
 ![VCE and PCE against amplitude](img/efficiency_tt.png)
 
 ![Charge time against amplitude](img/charge_tt.png)
+
+The records' model is fitted over 0.6 to 3.1 V peak, where its bridge form leaves 3.5 of the weight (10 uA plus 3 %) against 0.4 over the charge's range at tt. Its VCE stays within 2 to 5 points of the transistors at 100 uA (86.2 against 89.1 % at 1.8 V peak in the vce row) and within 1 to 17 points at 1 mA, furthest at 1.2 V peak. Its PCE at 100 uA is 15 to 16 points under the transistors at 2.0 and 3.0 V peak, because the fitted reverse charge counts as lost, and the transistors' light-load PCE is the better figure there. The charge time of the model is 1.6 % under the transistors at 2.0 V peak 12 % under at 2.5 V peak and 8.6 % under at 3.0 V peak. At 1.8 V peak the model's rail ends just under its fitted threshold and shows no PG, while the transistors reach PG after 10.2 us.
 
 ![Power-good thresholds against temperature](img/thresholds_tt.png)
 
