@@ -215,10 +215,11 @@ clean-clone run of ``.ci/run`` where the row says so.
        starts at the 1.5 V it states, which took its PG from 121 to 69 us
        at tt.
      - The time that ``.ci/run`` prints. With the model bench (4.0 / 5.5 /
-       4.4 CPU-minutes) and the fourth fault added, a clean-clone run took
-       17 min 57 s on eight cores and 100.6 CPU-minutes, against 84.4 to
-       96.5 in the three runs before. coldstart (about 6 CPU-minutes a
-       corner) is still the longest bench.
+       4.4 CPU-minutes) and the fourth fault added, the last clean-clone
+       run took 14 min 29 s on eight cores and 87.6 CPU-minutes. Two runs
+       before it, while other simulations shared the machine, took about
+       18 min and 100.1 to 100.6 CPU-minutes. coldstart (about 6
+       CPU-minutes a corner) is still the longest bench.
    * - RV-2
      - The rail dips to 1.32 to 1.34 V when the load connects at
        power-good, 20 to 40 mV above the 1.30 V falling threshold.
@@ -457,7 +458,9 @@ which is from single runs.
 
 - READY, model against transistors: 5.08 / 5.28 us (tt), 7.31 / 7.30 us
   (ss_cold), 3.27 / 3.54 us (ff_hot). PG: 6.37 / 6.70, 8.32 / 9.63 and
-  6.10 / 5.77 us, so charge_error_pct is 4.8 / 13.6 / 5.7 %. The bridge's
+  6.10 / 5.77 us, so charge_error_pct is 4.8 / 13.6 / 5.7 % (13.56 % at
+  ss_cold in the last run, where PG is timed at 0.9 V on a rail above
+  1.8 V, against 13.57 % before). The bridge's
   fit at ff_hot has its drop V_d0 at -5.9 V with R_0 at 10 kohm, which makes
   the switch nearly linear in its headroom over the swept range.
 - Each run took 4.0 / 5.5 / 4.4 CPU-minutes on its own.

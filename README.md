@@ -33,7 +33,7 @@ The figures come from one clean-clone run of `.ci/run` (`make test`, which runs 
 | function_tt | min 1.5 V | 1.895 | - | - | chip |
 | function | min 1.5 V | 1.895 | 1.888 | 1.853 | chip |
 | bias_startup | max 10 us | 2.492 | 4.68 | 1.275 | biasstart |
-| model_charge_time | max 15 % | 4.818 | 13.57 | 5.717 | model |
+| model_charge_time | max 15 % | 4.818 | 13.56 | 5.717 | model |
 | load_held_off | min -0.1, max 0.1 V | 0.01105 | 0.01063 | 0.01443 | chip |
 | load_off_asleep | min -0.1, max 0.1 V | 9.55e-05 | 6.372e-05 | 0.0003869 | chip |
 | pg_falling | min 1.2, max 1.4 V | 1.3 | 1.296 | 1.302 | pgfall |
