@@ -38,7 +38,7 @@ lock:
 clean:
 	rm -rf build
 
-# model records against amplitude, outside CI: about 40 CPU-minutes
+# model records against amplitude, outside CI: about 25 CPU-minutes on one core
 records: setup extract
 	signoff sim $(CONFIG) records --corner tt --out build/signoff/records
 

@@ -7,9 +7,9 @@ drives the model and the transistor run of the charge time.
 
 The bridge is a pair of compensated switches. Its gate offset g is the mean of
 the floating gates' DC drive on both sides (VFGN above VSS, VSTORE above
-VFGP). Before READY the generator holds its taps at the rails and g is only
-the lag delta of the gates behind the rising RF mean; after READY the taps add
-V_B with the generator's time constant.
+VFGP). During the charge g is the lag of the gates behind the rising RF
+mean, since the generator holds its taps at the rails before READY and the
+charge leaves out their rise after it. In steady state the taps sit at V_B.
 """
 import csv
 import itertools

@@ -68,7 +68,7 @@ Both make a Python environment in build/venv first (numpy, scipy, pytest, matplo
 | `make bench BENCH=vce CORNER=ss_cold` | One bench at one corner |
 | `make gds` | The drawn core, build/gds/aalder_rect.gds (never committed) |
 | `make extract` | Magic's extraction of the core through signoff, then its fingers merged into build/extracted/aalder_rect_merged.spice |
-| `make records` | The model's VCE, PCE and charge time against amplitude with transistor points beside them, outside CI (about half an hour on one core) |
+| `make records` | The model's VCE, PCE and charge time against amplitude with transistor points beside them, outside CI (about 25 minutes on one core) |
 | `make plots`, `make layout-plot` | The datasheet's plots in doc/img |
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (crossings/aalder_crossings.toml) |
 | `make gensweep`, `make leakage`, `make tapstep` | Records kept outside CI, at ss_cold and ff_hot |
