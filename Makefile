@@ -12,9 +12,9 @@ $(VENV)/done: requirements.txt
 
 setup: $(VENV)/done
 
-# the whole macro at the typical corner
-chip: setup
-	signoff sim $(CONFIG) chip --corner tt
+# the whole macro at the typical corner, with its progress and a table of its figures
+chip: setup extract
+	python3 -m aalder.chip
 
 # unit tests, then the whole sign-off
 test: pytest signoff
@@ -29,7 +29,7 @@ signoff: setup extract
 # one bench at one corner: make bench BENCH=vce CORNER=ss_cold
 BENCH ?= chip
 CORNER ?= tt
-bench: setup
+bench: setup extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 lock:
@@ -53,25 +53,32 @@ plots: setup extract
 	  --records build/signoff/records/spec/records/tt --temperatures build/signoff/plots-temperature/spec
 
 # runs outside CI, recorded in doc/design_review.rst
-gensweep leakage tapstep: setup
+gensweep leakage tapstep: setup extract
 	signoff sim $(CONFIG) $@ --corner ss_cold
 	signoff sim $(CONFIG) $@ --corner ff_hot
 
 # drawn rectifier core, never committed
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/usr/bin/python3)
+GDS := build/gds/aalder_rect.gds
+MERGED := build/extracted/aalder_rect_merged.spice
 .PHONY: gds extract layout-plot
 
+# make gds always draws anew, since a planted layout fault patches the script in a copy
 gds:
+	$(MAKE) --always-make $(GDS)
+extract: $(MERGED)
+
+$(GDS): layout/aalder_rect.py
 	mkdir -p build/gds
-	$(KLAYOUT_PYTHON) layout/aalder_rect.py build/gds/aalder_rect.gds
+	$(KLAYOUT_PYTHON) layout/aalder_rect.py $@
 
 # Magic's extraction with the pass devices' fingers merged back, every parasitic capacitor kept
-extract: gds setup
+$(MERGED): $(GDS) cells/aalder_rect.spice aalder/fingers.py $(VENV)/done
 	signoff extract -D merged= signoff/aalder_rect.toml aalder_rect
-	python3 -m aalder.fingers build/extracted/aalder_rect.spice build/extracted/aalder_rect_merged.spice
+	python3 -m aalder.fingers build/extracted/aalder_rect.spice $@
 
 layout-plot: gds
-	$(KLAYOUT_PYTHON) layout/plot.py build/gds/aalder_rect.gds doc/img/aalder_rect_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) doc/img/aalder_rect_layout.png
 
 # crossings of the ranges, outside CI, recorded in doc/design_review.rst
 crossings: setup extract

@@ -35,7 +35,26 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD)
+
+* PROGRESS
+* The run halts at every simulated microsecond and prints how far it has come,
+* which make chip shows while the run goes on.
+* A whole count of microseconds ends the loop, since a resume after the last
+* point would start the run again.
+let reached_us = 1
+let next = reached_us*1e-6
+stop when time > $&next
 run
+while reached_us < 62
+  echo simulated to $&reached_us us of 62 us
+  delete all
+  let reached_us = reached_us + 1
+  let next = reached_us*1e-6
+  stop when time > $&next
+  resume
+end
+
+* FIGURES
 let pg_mid = v(PG) - 0.5*v(VSTORE)
 let on_mid = v(VLOAD) - 0.9*v(VSTORE)
 meas tran tpg when pg_mid=0 rise=1
