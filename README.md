@@ -58,10 +58,10 @@ Two commands do everything on a fresh machine, from this folder:
 
 | Command | What it does |
 |---|---|
-| `make chip` | The main job: the whole macro at tt from an empty rail through power-good, load, sleep with a carrier loss, and wake, with its figures |
+| `make chip` | The main job: the whole macro at tt from an empty rail through power-good, load, sleep with a carrier loss, and wake. It builds what it needs (environment, GDS, extraction), prints the simulated time it has reached while it runs, and ends with a table of its figures with their limits and signoff's verdict on each, in about 5 minutes |
 | `make test` | The tests: unit tests of the efficiency, model, netlist, finger-merge and layout-rule code, then the layout, its extraction, and `signoff run` whole on every configuration in signoff/ |
 
-Both make a Python environment in build/venv first (numpy, scipy, pytest, matplotlib). Other targets:
+Both make a Python environment in build/venv first (numpy, scipy, pytest, matplotlib), and every target that simulates builds the drawn core and its extraction first. CI runs both, `make chip` first. Other targets:
 
 | Target | What it does |
 |---|---|
