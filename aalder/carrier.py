@@ -34,7 +34,9 @@ AWAKE = [".nodeset v(xdut.PDH)=0 v(xdut.READY)={vst}"]
 SETTLE_S = 150e-6
 STORE_F = 1e-9
 CYCLES = 20
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open|not available or has zero length", re.M)
+CARRIER_DECK = ROOT / "benches" / "carrier.sp"
+STRESS_DECK = ROOT / "benches" / "stress.sp"
 
 
 class BenchError(RuntimeError):
@@ -98,12 +100,12 @@ def leg_sums(legs):
     return lines
 
 
-def deck(setting, params, tag, control, extra=()):
-    """Write carrier_TAG.sp around benches/carrier.sp, run it, and return the log text."""
+def deck(setting, params, tag, control, extra=(), bench=CARRIER_DECK):
+    """Write carrier_TAG.sp around a bench deck (benches/carrier.sp unless given), run it, and return the log text."""
     folder = Path(setting["dir"])
     lines = [f"* carrier run {tag}", f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"', f'.include "{TOP}"',
              ".param " + " ".join(f"{name}={value:.6g}" for name, value in (RUN | params).items()),
-             f'.include "{ROOT / "benches" / "carrier.sp"}"', *extra, ".control", *control, ".endc", ".end"]
+             f'.include "{bench}"', *extra, ".control", *control, ".endc", ".end"]
     (folder / f"carrier_{tag}.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", f"carrier_{tag}.sp"], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -190,7 +192,14 @@ def figures(waves, power=True):
     start = np.interp(edges[0], waves["time"], waves["vstore"])
     result["end_v"] = float(np.interp(edges[-1], waves["time"], waves["vstore"]))
     result["drift_mv"] = 1e3 * (result["end_v"] - start)
+    result["rf_mean_v"] = common_mean(waves, edges)
     return result
+
+
+def common_mean(waves, edges):
+    """Mean of the two RF nodes over the whole cycles between the first and last edge."""
+    common = 0.5 * (waves["rf_p"] + waves["rf_n"])
+    return efficiency.integral(waves["time"], common, edges[0], edges[-1]) / (edges[-1] - edges[0])
 
 
 def settled_mv(result, iload):
@@ -253,20 +262,245 @@ def search(setting, case, legs, runs=8):
     raise BenchError(f"no steady run within 1% of {target} V after {runs} runs (emf, amplitude, drift in mV): {summary}")
 
 
-def stress(setting, params):
-    """Largest voltage across any terminal pair of any device, over the run."""
+# STRESS CASES
+
+def read_raw(path):
+    """{name: waveform} from an ngspice binary raw file of one real analysis, time first.
+
+    A node voltage is named by its node, v(xdut.vbp) as xdut.vbp. The file
+    must hold every point it declares, finite values and a rising time.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no raw file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path}: not a binary raw file")
+    lines = data[:marker].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1].lower() for index in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise BenchError(f"{path}: raw header without its variables") from None
+    if "real" not in fields.get("Flags", "") or names[0] != "time":
+        raise BenchError(f"{path}: not a real transient")
+    body = data[marker + len("Binary:\n"):]
+    if points < 2 or len(body) < 8 * count * points:
+        raise BenchError(f"{path}: {len(body) // (8 * count)} of {points} points present")
+    values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{path}: holds nan or inf")
+    if np.any(np.diff(values[:, 0]) < 0):
+        raise BenchError(f"{path}: time does not rise")
+    return {re.sub(r"^v\((.*)\)$", r"\1", name): values[:, index].copy() for index, name in enumerate(names)}
+
+
+def worst_pair(waves, devices, start, end):
+    """(volts, device, terminal pair, time) of the largest voltage across two terminals of one device, from start to end.
+
+    devices is [(path, model, {terminal: net})]; the ground net reads 0 V.
+    Among equal spans the first device listed is named.
+    """
+    time = waves["time"]
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"no points from {start:.4g} to {end:.4g} s")
+    spans, worst = {}, None
+    for path, _, terminals in devices:
+        for (one, first), (two, second) in itertools.combinations(terminals.items(), 2):
+            if first == second:
+                continue
+            key = tuple(sorted((first, second)))
+            if key not in spans:
+                missing = [net for net in key if net != "0" and net not in waves]
+                if missing:
+                    raise BenchError(f"{path}: no waveform of {', '.join(missing)}")
+                low, high = (np.zeros_like(time) if net == "0" else waves[net] for net in key)
+                difference = np.abs(high[inside] - low[inside])
+                index = int(np.argmax(difference))
+                spans[key] = (float(difference[index]), float(time[inside][index]))
+            span, moment = spans[key]
+            if worst is None or span > worst[0]:
+                worst = (span, path, f"{one}-{two}", moment)
+    if worst is None:
+        raise BenchError("no device with two distinct nets")
+    return worst
+
+
+def amplitude_near(time, differential, moment, period=1 / CARRIER_HZ):
+    """Peak of |v(RF_P, RF_N)| within one carrier period either side of moment."""
+    if not time[0] <= moment <= time[-1]:
+        raise BenchError(f"{moment:.4g} s lies outside the run")
+    near = (time >= moment - period) & (time <= moment + period)
+    return float(np.max(np.abs(differential[near])))
+
+
+def settle_control(saved, checks, start, chunk, limit, tolerance, condition="1", raw="settle.raw"):
+    """ngspice control lines that run a transient chunk by chunk until it has settled.
+
+    checks are expressions over one chunk, with [{chunk}] where the chunk's
+    index range goes. The run first stops at start, then at the end of each
+    chunk, and ends once every check has moved by less than tolerance since
+    the chunk before and condition holds at the chunk's end ([{last}] indexes
+    it). Past limit it prints an error line instead. The saved vectors are
+    written to raw, and the stop time is printed as settled_s.
+    """
+    window = "$&first,$&last"
+    lines = [f"save {' '.join(saved)}", f"stop when time > {start:.6g}", "run",
+             "let first = 0", "let count = 0", "let settled = 0", "let now = 0",
+             "while settled = 0",
+             "  let last = length(time) - 1",
+             "  let now = time[last]"]
+    lines += [f"  let check{index} = {check.format(chunk=window)}" for index, check in enumerate(checks)]
+    moved = " + ".join(f"(abs(check{index} - before{index}) lt {tolerance:.6g})" for index in range(len(checks)))
+    lines += ["  if count > 0",
+              f"    let still = ({moved}) eq {len(checks)}",
+              f"    let ready = {condition.format(last='$&last')}",
+              "    if still * ready",
+              "      let settled = 1",
+              "    end",
+              "  end"]
+    lines += [f"  let before{index} = check{index}" for index in range(len(checks))]
+    lines += ["  let first = last",
+              "  let count = count + 1",
+              "  if settled = 0",
+              f"    if now ge {limit:.6g}",
+              f'      echo "Error: not settled by {limit:.6g} s"',
+              "      break",
+              "    end",
+              f"    let next = now + {chunk:.6g}",
+              "    delete all",
+              "    stop when time > $&next",
+              "    resume",
+              "  end",
+              "end",
+              "let settled_s = now",
+              "print settled_s",
+              "set filetype=binary",
+              f"write {raw} {' '.join(saved)}"]
+    return lines
+
+
+# The stress runs take reltol=1e-3: at ff_hot and 3.0 V peak the settled hold
+# read 2.9946 V at the pins and 3.154 V on the worst pass device against
+# 2.9906 V and 3.150 V with the project's 1e-4, in 27 % less CPU time. The
+# step stays at 0.5 ns, since 2 ns moved the amplitude by 4 %.
+STRESS_OPTIONS = (".option reltol=1e-3",)
+CHUNK_CYCLES = 20
+ONSET_S = 20e-6
+SKIP_S = 2e-6
+HOLD_CYCLES = 20
+ONSET_LIMIT_S = 80e-6
+ASLEEP_LIMIT_S = 60e-6
+TAP_MV = 5.0
+ENTRY_S = 6e-6
+PROBE_S = 4e-6
+SETTLED_MV = 2.0
+PINS_PEAK = "vecmax(abs(v(rf_p)[{chunk}] - v(rf_n)[{chunk}]))"
+TAP_CHECKS = ("mean(v(vstore)[{chunk}] - v(xdut.vbp)[{chunk}])", "mean(v(xdut.vbn)[{chunk}])")
+ASLEEP_CHECKS = (PINS_PEAK, "vecmax(v(vstore)[{chunk}])", "vecmax(v(xdut.xrect.fgp1)[{chunk}])", "vecmax(v(xdut.xrect.fgp2)[{chunk}])",
+                 "vecmin(v(xdut.xrect.fgn1)[{chunk}])", "vecmin(v(xdut.xrect.fgn2)[{chunk}])", TAP_CHECKS[0])
+READY_HIGH = "v(xdut.ready)[{last}] gt 0.5 * v(vstore)[{last}]"
+ASLEEP = [".nodeset v(xdut.PDH)={vst} v(xdut.READY)=0"]
+
+
+def stress_run(setting, params, tag, saved, stop, checks=(), limit=None, tolerance=None, condition="1", extra=()):
+    """One stress transient; returns its waveforms and the time at which it ended.
+
+    Without checks the run ends at stop. With them it runs from stop on until
+    they have settled (settle_control), and fails past limit.
+    """
+    chunk = CHUNK_CYCLES / CARRIER_HZ
+    raw = Path(setting["dir"]) / f"carrier_{tag}.raw"
+    raw.unlink(missing_ok=True)
+    vectors = [f"v({net})" for net in saved]
+    if checks:
+        control = settle_control(vectors, checks, stop, chunk, limit, 1e-3 * tolerance, condition, raw.name)
+        tstop = limit + 2 * chunk
+    else:
+        control = [f"save {' '.join(vectors)}", "run", "let settled_s = time[length(time) - 1]", "print settled_s",
+                   "set filetype=binary", f"write {raw.name} {' '.join(vectors)}"]
+        tstop = stop
+    text = deck(setting, params | {"tstop": tstop}, tag, control, [*STRESS_OPTIONS, *extra], STRESS_DECK)
+    found = re.search(r"^settled_s\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise BenchError(f"run {tag} printed no stop time; see carrier_{tag}.log")
+    waves = read_raw(raw)
+    raw.unlink()
+    return waves, float(found[1])
+
+
+def rail_and_common(waves):
+    """The rail at the end of a run and the mean of the RF nodes over its last whole cycles."""
+    edges = efficiency.whole_cycles(waves["time"], waves["rf_p"] - waves["rf_n"], CYCLES)
+    return float(waves["vstore"][-1]), common_mean(waves, edges)
+
+
+def stress_cases(setting, params, result):
+    """Worst pair of the onset, the hold and PD entry at the search's EMF, and each run's stop time.
+
+    Each case is (volts, amplitude at the pins, device, pair, run, time). The
+    pd case is the worse of its two runs, entry and asleep, which are kept as
+    well. Entry's stop time counts from the PD edge.
+
+    onset ramps the carrier in over ONSET_S onto an empty rail with VDDL and PD
+    at 0 V, as at a cold start, and runs until READY is high and both taps have
+    settled. From there the rail and the pins climb towards the hold from
+    below, so the rest of the approach is the hold's.
+
+    hold starts at the rail that the search ended on, with the RF nodes'
+    operating point at their mean under the carrier so that the floating gates
+    start at their settled level, and is read from SKIP_S on: the first
+    microseconds hold the tank's start-up overshoot. PD then rises, and the
+    run goes on for ENTRY_S, while the pins and the rail respond.
+
+    The PMOS taps then approach their sleep level in weak inversion, over
+    milliseconds at tt, and the rail, the pins and the floating gates follow
+    them, rising all the way. So the asleep run starts from the operating
+    point with PD high, which puts the taps at their sleep level for its rail,
+    and runs until the pins, the rail, the taps and the floating gates have
+    settled. A step of the rail would leave the taps off that level for as
+    long again, since VCP follows the rail only in part through its
+    capacitors, so a probe run of PROBE_S asleep first finds the rail and the
+    RF mean that the asleep run starts from. The pd case is the worse of the two runs.
+    """
     circuits = netlist.subcircuits([setting["netlist"], TOP])
     devices = netlist.flatten(circuits, "aalder_top", "xdut", PINS)
-    nets = sorted({net for _, _, terminals in devices for net in terminals.values() if net != "0"})
-    waves = simulate(setting, params, "stress", {net: f"v({net})" for net in nets}, extra=AWAKE)
-    waves["0"] = np.zeros_like(waves["time"])
-    worst = (-1.0, "", "")
-    for path, model, terminals in devices:
-        for (one, first), (two, second) in itertools.combinations(terminals.items(), 2):
-            if first != second:
-                span = float(np.max(np.abs(waves[first] - waves[second])))
-                worst = max(worst, (span, path, f"{one}-{two}"))
-    return worst
+    saved = sorted({net for _, _, terminals in devices for net in terminals.values() if net != "0"} | {"xdut.ready", "xdut.vbp", "xdut.vbn"})
+    vdd = float(setting["vdd"])
+    period = 1 / CARRIER_HZ
+    cases, stops = {}, {}
+
+    def measure(waves, start, end, run):
+        span, path, pair, moment = worst_pair(waves, devices, start, end)
+        return span, amplitude_near(waves["time"], waves["rf_p"] - waves["rf_n"], moment), path, pair, run, moment
+
+    onset = params | {"tonset": ONSET_S, "vst": 0.0, "vddl": 0.0, "pd0": 0.0, "pd1": 0.0, "tpd": 1.0}
+    waves, stops["onset"] = stress_run(setting, onset, "onset", saved, ONSET_S, TAP_CHECKS, ONSET_LIMIT_S, TAP_MV, READY_HIGH)
+    cases["onset"] = measure(waves, 0.0, stops["onset"], "onset")
+
+    tpd = SKIP_S + HOLD_CYCLES * period
+    common = [f".ic v(rf_p)={result['rf_mean_v']:.6g} v(rf_n)={result['rf_mean_v']:.6g}"]
+    entry = params | {"tonset": 1e-12, "vst": result["end_v"], "vddl": vdd, "pd0": 0.0, "pd1": vdd, "tpd": tpd}
+    waves, stops["entry"] = stress_run(setting, entry, "entry", saved, tpd + ENTRY_S, extra=[*AWAKE, *common])
+    cases["hold"] = measure(waves, SKIP_S, tpd, "entry")
+    cases["entry"] = measure(waves, tpd, stops["entry"], "entry")
+    stops["entry"] -= tpd
+    rail, middle = rail_and_common(waves)
+
+    asleep = params | {"tonset": 1e-12, "vddl": vdd, "pd0": vdd, "pd1": vdd, "tpd": 1.0}
+    waves, _ = stress_run(setting, asleep | {"vst": rail}, "probe", saved, SKIP_S + PROBE_S,
+                          extra=[*ASLEEP, f".ic v(rf_p)={middle:.6g} v(rf_n)={middle:.6g}"])
+    rail, middle = rail_and_common(waves)
+    waves, stops["asleep"] = stress_run(setting, asleep | {"vst": rail}, "asleep", saved, 2 * SKIP_S, ASLEEP_CHECKS, ASLEEP_LIMIT_S,
+                                        SETTLED_MV, extra=[*ASLEEP, f".ic v(rf_p)={middle:.6g} v(rf_n)={middle:.6g}"])
+    cases["asleep"] = measure(waves, SKIP_S, stops["asleep"], "asleep")
+    cases["pd"] = max(cases["entry"], cases["asleep"], key=lambda case: case[0])
+    return cases, stops
 
 
 def main(argv=None):
@@ -289,9 +523,14 @@ def main(argv=None):
     print(f"qrev_pc = {result['qrev_pc']:.5g}")
     print(f"drift_mv = {result['drift_mv']:.5g}")
     if args.case == "stress":
-        span, path, pair = stress(setting, params | {"tstop": 60 / CARRIER_HZ})
-        print(f"vmax_v = {span:.5g}")
-        print(f"* set by {path}, {pair}")
+        cases, stops = stress_cases(setting, params, result)
+        for name, (span, amplitude, path, pair, run, moment) in cases.items():
+            print(f"{name}_vmax_v = {span:.5g}")
+            print(f"{name}_amplitude_v = {amplitude:.5g}")
+            print(f"* {name} set by {path}, {pair}, {1e6 * moment:.4g} us into run {run}")
+        for name, stop in stops.items():
+            print(f"{name}_stop_us = {1e6 * stop:.4g}")
+        print(f"vmax_v = {max(cases[name][0] for name in ('onset', 'hold', 'pd')):.5g}")
     elif not args.no_wake and args.wake_at in (None, setting["corner"]):
         wake = params | {"pdv": float(setting["vdd"]), "tpd": 2e-6, "tstop": 2e-6 + 400 / CARRIER_HZ}
         result = figures(simulate(setting, wake, "wake", VECTORS, legs, asleep_start(setting, params)))
