@@ -36,10 +36,28 @@ VREFS REFS 0 0.6
 RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
+
+* STATE AT THE START
+* With VDDL absent and the store at vpre, every latch has one state: PDH low,
+* READY high, PG low and the switch open.
+.nodeset v(VSTORE)={vpre} v(xdut.PDH)=0 v(xdut.xls.NA)={vpre} v(xdut.xls.NB)=0
++ v(xdut.READY)={vpre} v(PG)=0 v(xdut.xcomp.SECOND)={vpre} v(xdut.xcomp.DEAD)=0
++ v(xdut.xcomp.TAIL)={vpre-0.2} v(xdut.xcomp.MIRROR)=0.7 v(xdut.xcomp.FIRST)=0
++ v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)={vpre} v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)={vpre} v(VLOAD)=0
+
+* OPERATING POINT
+* Newton needs more than the default 100 iterations on this circuit. At ss_cold
+* it fails even from the nodeset above, and ngspice falls back on a transient
+* op. optran makes that op 1 ms long instead of 10 us. After 10 us the PMOS taps
+* are still about 0.4 V from their level at ss_cold, after 1 ms they are within
+* 1 mV. Every latch has only the state above, and the comparator is biased, so
+* none of its nodes floats.
+.option itl1=1000
 .tran 2n 40u 0 2n
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(PG) v(VLOAD)
+optran 1 1 1 100n 1m 0
 run
 let vd = v(RF_P) - v(RF_N)
 let pg_mid = v(PG) - 0.5*v(VSTORE)

@@ -35,6 +35,23 @@ VPRE PRE 0 1.6
 VPREC PREC 0 pwl(0 1 1n 1 2n 0)
 SPRE PRE VSTORE PREC 0 SWPRE
 .model SWPRE sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* ASLEEP STATE
+* PD holds every latch here: PDH high, READY and PG low, the switch open.
+.nodeset v(VSTORE)=1.6 v(xdut.PDH)=1.6 v(xdut.xls.NA)=0 v(xdut.xls.NB)=1.6
++ v(xdut.READY)=0 v(PG)=0 v(xdut.xcomp.SECOND)=1.6 v(xdut.xcomp.DEAD)=1.6
++ v(xdut.xcomp.TAIL)=0 v(xdut.xcomp.MIRROR)=0.1 v(xdut.xcomp.FIRST)=0
++ v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)=1.6 v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)=1.6 v(VLOAD)=0
++ v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)=1.6 v(xdut.IBC)=1.6
++ v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)=1.6 v(xdut.VCP)=1.6
+
+* OPERATING POINT
+* Newton needs more than the default 100 iterations on this circuit, and the
+* comparator's nodes need the nodeset above. The bench must start from the DC
+* solution, not from ngspice's transient fallback, so that each node starts where
+* a long sleep leaves it. PD holds every latch, and the comparator's tail is held
+* at VSS, so that solution is unique.
+.option itl1=1000
 .tran 2n 36u 0 2n
 
 * STOP PROBE

@@ -28,6 +28,23 @@ CVL VLOAD 0 100p
 RVL VLOAD 0 {vrail/100u}
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
+
+* ASLEEP STATE
+* PD holds every latch here: PDH high, READY and PG low, the switch open.
+.nodeset v(VSTORE)={vrail} v(xdut.PDH)={vrail} v(xdut.xls.NA)=0 v(xdut.xls.NB)={vrail}
++ v(xdut.READY)=0 v(PG)=0 v(xdut.xcomp.SECOND)={vrail} v(xdut.xcomp.DEAD)={vrail}
++ v(xdut.xcomp.TAIL)=0 v(xdut.xcomp.MIRROR)=0.1 v(xdut.xcomp.FIRST)=0
++ v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)={vrail} v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)={vrail} v(VLOAD)=0
++ v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)={vrail} v(xdut.IBC)={vrail}
++ v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)={vrail} v(xdut.VCP)={vrail}
+
+* OPERATING POINT
+* Newton needs more than the default 100 iterations on this circuit, and the
+* comparator's nodes need the nodeset above. The bench must start from the DC
+* solution, not from ngspice's transient fallback, so that each node starts where
+* a long sleep leaves it. PD holds every latch, and the comparator's tail is held
+* at VSS, so that solution is unique.
+.option itl1=1000
 .tran 5n 70u
 
 .control

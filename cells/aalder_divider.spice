@@ -2,7 +2,7 @@
 
 * STRING
 * One instance a unit, so that every unit draws its own mismatch.
-XR1 VSTORE UPPER1 VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
+XR1 TOP UPPER1 VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
 XR2 UPPER1 UPPER2 VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
 XR3 UPPER2 UPPER3 VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
 XR4 UPPER3 UPPER4 VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
@@ -26,21 +26,21 @@ XR21 LOWER5 LOWER6 VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
 XR22 LOWER6 LOWER7 VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
 XR23 LOWER7 LOWER8 VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
 XR24 LOWER8 LOWER9 VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
-XR25 LOWER9 FOOT VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
+XR25 LOWER9 VSS VSS rhigh w=1u l=54u ; 80 kohm unit, 2 Mohm string
 
 * HYSTERESIS SWITCH
-XMHYST UPPER3 PGBAR VSTORE VSTORE sg13_hv_pmos w=16u l=0.4u ; under 1 kohm at ss -40 C and 1.3 V, ratio moves 0.05%
+XMHYST UPPER4 PGBAR VSTORE VSTORE sg13_hv_pmos w=16u l=0.4u ; under 1 kohm at ss -40 C and 1.25 V, ratio moves 0.06%
 
-* FOOT SWITCH
-XMFOOT FOOT PDHBAR VSS VSS sg13_hv_nmos w=8u l=0.45u ; about 0.5 kohm, ratio moves 0.04%
+* TOP SWITCH
+* PDH opens the string at its top, so VDIV rests at VSS while asleep and rises at
+* a release. With the switch at the foot VDIV rested at the rail, and its fall at
+* a release pulled the comparator's tail to -0.5 V through the pair's gates.
+XMTOP TOP PDH VSTORE VSTORE sg13_hv_pmos w=16u l=0.4u ; under 1 kohm at ss -40 C and 1.5 V, ratio moves 0.05%
 
 * INVERTERS
 XMPGP PGBAR PG VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; drives a gate only
 XMPGN PGBAR PG VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives a gate only
-XMPDP PDHBAR PDH VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; drives a gate only
-XMPDN PDHBAR PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ; drives a gate only
 
 * WIRE LOAD
 Cw_pgbar PGBAR VSS 5f ; wire load
-Cw_pdhbar PDHBAR VSS 5f ; wire load
 .ends

@@ -144,3 +144,16 @@ Figures come from single runs of the model bench (`signoff sim signoff/aalder.to
 - Two `signoff sim` runs of the same bench at different corners share one run folder, which each empties first, so the second wiped the first. Parallel corners now get `--out`.
 - The first records run failed its bridge fit: over 0.6 to 3.1 V peak the one switch form leaves 3.5 of the weight, above the charge bench's bound of 3. The records bench allows 6 and prints the rms, and the datasheet shows transistor points beside each curve. Its second run stopped at the transistor charge at 1.8 V peak, where PG never rose within 40 us; such a point is now printed as missing.
 - The sign-off run read each out_of_reach entry as a file name, and the three rows with their attempts written inline came out as errors. The attempts are now files in doc/attempts.
+
+## PD entry at full field, wake-up and the main command
+Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --corner C`) with the core extracted, unless a line says otherwise.
+
+- `make chip` on a fresh clone stopped at once for want of the extraction: the chip, bench, record and plot targets did not depend on it, and now do. Its first progress loop, which halts the chip run at every simulated microsecond and resumes it, ran one resume past the last point, and ngspice then started the run again from 0 us. The loop now counts whole microseconds and ends at the bench's 62 us.
+- With the stress bench's three cases, PD entry at the field that gives 3.0 V peak awake put 3.71 V across XMN20 of the bias at tt, 8 ns after the PD edge. PDH discharges the three gates of READY's NMOS stack at once, and their fall kicked the stack's two inner nodes, which nothing else holds, to -1.04 V while readyb rose to the 2.78 V rail. XMN31 and XMN32 now hold those nodes at VSS while PDH is high: -0.10 V at the same edge, and the worst case became the asleep one, a PMOS pass device at 3.546 / 3.539 / 3.556 V (tt / ss_cold / ff_hot).
+- The PMOS taps held at VSTORE while asleep let the floating gates rise with the pins asleep. The generator now leaves VBP and VCP one weak-inversion V_SG below the rail through a diode chain. The power-down current at 3.0 V, ff_hot went from 0.160 to 0.56 uA, 0.47 uA of it in the bridge, inside the 1 uA row; at tt it is 0.091 uA against the 0.1 uA stretch row.
+- A single limited gate current made the switch's turn-on 6.7 us of a 15.6 us wake-up at ss_cold. The fast pull to the plateau took the gate there in 0.36 us, but the ramp from 10 to 90 % of VLOAD still took 5.5 us. With the pull-down resistor halved to 0.9 Mohm the switch takes 4.0 us at ss_cold.
+- The comparator's tail floated while asleep, at 0.31 V at tt and 0.55 V at ss_cold from leakage alone, and the wake-up depended on that level: one of four mismatch samples of wakelow found no operating point, and with `.option rshunt` pulling the tail to VSS the same sample took 20.4 us. The tail is now held at VSS while asleep, which gives the sleeping macro one operating point but took 8 us from READY to PG at ss_cold, as 250 nA charged about 1.2 pF of tail and wells from -0.5 V.
+- That -0.5 V came from VDIV falling from the rail at a release through the pair's gates, with the divider cut at its foot. The divider is now cut at its top, so VDIV rests at VSS and rises at a release, and the tail gets eight extra units while DEAD is high.
+- Those two changes made the pair read a rail of 1.45 V, under the 1.5 V rising threshold, as above it at every corner (wakelow at vlow=1.45): the tail's fast rise kicked VDIV to 0.88 V through the pair's gates, FIRST charged before the mirror's copy sank, and the divider's hysteresis then held PG high and closed the switch. The committed circuit kept PG low there. A capacitor of 1 pF on VDIV, half the boost and a gain stage skewed to half its current each left PG rising. The comparator now holds FIRST tied to MIRROR and SECOND high for about 1.5 us after DEAD falls; PG stays under 0.2 mV at 1.45 V at every corner (new row wake_below_threshold) and at 1.485 V, and wake-up at ss_cold takes 12.2 us.
+- Holding FIRST at VSS for that delay instead of tying it to MIRROR kept PG low at 1.45 V, but FIRST then had to rise from VSS on 20 mV of overdrive, and wake-up at ss_cold took 14.1 us, with 15 of 20 mismatch samples of wakelow not waking within 22 us.
+- Moving the falling threshold from 1.30 to about 1.25 V (the hysteresis switch at the fourth unit) put the tap-one-unit-low fault's falling threshold near 1.40 V, on the edge of pg_falling's window, so that fault is now caught by pg_threshold, where it puts the rising threshold near 1.67 V.
