@@ -458,15 +458,13 @@ def stress_cases(setting, params, result):
     microseconds hold the tank's start-up overshoot. PD then rises, and the
     run goes on for ENTRY_S, while the pins and the rail respond.
 
-    The PMOS taps then approach their sleep level in weak inversion, over
-    milliseconds at tt, and the rail, the pins and the floating gates follow
-    them, rising all the way. So the asleep run starts from the operating
-    point with PD high, which puts the taps at their sleep level for its rail,
-    and runs until the pins, the rail, the taps and the floating gates have
-    settled. A step of the rail would leave the taps off that level for as
-    long again, since VCP follows the rail only in part through its
-    capacitors, so a probe run of PROBE_S asleep first finds the rail and the
-    RF mean that the asleep run starts from. The pd case is the worse of the two runs.
+    The rail, the pins and the floating gates keep rising for longer than
+    ENTRY_S after the edge. So the asleep run starts from the operating point
+    with PD high, which puts the taps at their sleep level for its rail, and
+    runs until the pins, the rail, the taps and the floating gates have
+    settled. A probe run of PROBE_S asleep first finds the rail and the RF
+    mean that the asleep run starts from, so that it starts near its settled
+    state. The pd case is the worse of the two runs.
     """
     circuits = netlist.subcircuits([setting["netlist"], TOP])
     devices = netlist.flatten(circuits, "aalder_top", "xdut", PINS)

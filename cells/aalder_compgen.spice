@@ -27,8 +27,7 @@ XR1P1 VCP RP1 VSS rhigh w=0.5u l=800u                         $ two units below 
 XR1P2 RP1 VBP VSS rhigh w=0.5u l=800u                         $ unit
 XR2P1 VBP RP2 VSS rhigh w=0.5u l=800u                         $ unit
 XR2P2 RP2 RP3 VSS rhigh w=0.5u l=800u                         $ unit
-XR2P3 RP3 RPS VSS rhigh w=0.5u l=800u                         $ unit
-XMPS RPS READYB VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u        $ opens the string while disabled, under 0.5 % of the 6.75 Mohm below it
+XR2P3 RP3 VSTORE VSS rhigh w=0.5u l=800u                      $ unit
 XCDP VCP VSTORE cap_cmim w=70u l=70u                          $ 7 pF against the second harmonic from both C_c
 Cw_vcp VCP VSS 20f                                            $ wire load
 
@@ -53,18 +52,6 @@ XMBP2 VCP BPG BP1 VSS sg13_hv_nmos w=2u l=0.45u               $ switch, small dr
 * PULLS WHILE DISABLED
 XMPL1 VBN READYB VSS VSS sg13_hv_nmos w=1u l=0.45u            $ pulls against nothing but leakage
 XMPL2 VCN READYB VSS VSS sg13_hv_nmos w=1u l=0.45u            $ pulls against the 150 nA mirror
-
-* PMOS TAPS WHILE DISABLED
-* Held at the rail, the PMOS taps let PD entry at full field put 3.8 V from
-* gate to drain on a pass device. Cut from its string, the replica stays
-* diode-connected and feeds a chain of NMOS diodes instead, so VBP and VCP sit
-* one weak-inversion VSG below the rail. The chain's current rises with
-* temperature and the fast corner, so the offset is about 0.09 V at ff,
-* 105 C, where the pass devices' leakage with the carrier off sets the limit,
-* and 0.2 V at tt and 0.3 V at ss, -40 C.
-XMKS K1 READY VCP VSTORE sg13_hv_pmos w=0.5u l=0.4u           $ minimum switch, on while READY is low
-XMK1 K1 K1 K2 VSS sg13_hv_nmos w=0.5u l=10u                   $ four long diodes: 16 nA at ff, 105 C, 0.6 nA at tt, 3.0 V rail
-XMK2 K2 K2 K3 VSS sg13_hv_nmos w=0.5u l=10u                   $ as XMK1
-XMK3 K3 K3 K4 VSS sg13_hv_nmos w=0.5u l=10u                   $ as XMK1
-XMK4 K4 K4 VSS VSS sg13_hv_nmos w=0.5u l=10u                  $ as XMK1
+XMPL3 VBP READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u        $ pulls against nothing but leakage
+XMPL4 VCP READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u        $ pulls against the 150 nA sink
 .ends
