@@ -149,7 +149,7 @@ Figures come from single runs of the model bench (`signoff sim signoff/aalder.to
 Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --corner C`) with the core extracted, unless a line says otherwise.
 
 - `make chip` on a fresh clone stopped at once for want of the extraction: the chip, bench, record and plot targets did not depend on it, and now do. Its first progress loop, which halts the chip run at every simulated microsecond and resumes it, ran one resume past the last point, and ngspice then started the run again from 0 us. The loop now counts whole microseconds and ends at the bench's 62 us.
-- With the stress bench's three cases, PD entry at the field that gives 3.0 V peak awake put 3.71 V across XMN20 of the bias at tt, 8 ns after the PD edge. PDH discharges the three gates of READY's NMOS stack at once, and their fall kicked the stack's two inner nodes, which nothing else holds, to -1.04 V while readyb rose to the 2.78 V rail. XMN31 and XMN32 now hold those nodes at VSS while PDH is high: -0.10 V at the same edge, and the worst case became the asleep one, a PMOS pass device at 3.546 / 3.539 / 3.556 V (tt / ss_cold / ff_hot).
+- With the stress bench's three cases, PD entry at the field that gives 3.0 V peak awake put 3.71 V across XMN20 of the bias at tt, 8 ns after the PD edge. PDH discharges the three gates of READY's NMOS stack at once, and their fall kicked the stack's two inner nodes, which nothing else holds, to -1.04 V while readyb rose to the 2.78 V rail. XMN31 and XMN32 now hold those nodes at VSS while PDH is high: -0.10 V at the same edge, and PD entry at tt then peaked at 3.21 V.
 - The PMOS taps held at VSTORE while asleep let the floating gates rise with the pins asleep, so the generator was changed to leave VBP and VCP on a chain of four long NMOS diodes below the rail while disabled. A DC sweep of the generator alone puts them only 0.09 / 0.11 V under a 3.0 / 3.25 V rail at ff_hot, and the chain's nanoamperes take milliseconds to bring them there, so the taps stayed near their awake level for the whole of each asleep run. The figures then hung on the starting state: the asleep stress at ff_hot read 3.556 V in a single run and 3.865 V in the clean-clone run and in a single run of the same tree; the power-down current at ff_hot read 0.56 uA in one run and 15.4 uA, 15.2 of it in the bridge, in the clean-clone run; vce at ss_cold never settled within 8 runs (drift 9 mV against its window); and a 20 us carrier loss 4 us after PD entry drooped the rail by 220 mV at tt (chip), against 3.9 mV before, because the bridge was still compensated. With the generator as before and the other changes kept, vce at ss_cold settles (91.0 %) and the asleep stress at ff_hot is 3.779 V in a single run, so the generator was restored and device_stress is listed as open in signoff/pending.
 - A single limited gate current made the switch's turn-on 6.7 us of a 15.6 us wake-up at ss_cold. The fast pull to the plateau took the gate there in 0.36 us, but the ramp from 10 to 90 % of VLOAD still took 5.5 us. With the pull-down resistor halved to 0.9 Mohm the switch takes 4.0 us at ss_cold.
 - The comparator's tail floated while asleep, at 0.31 V at tt and 0.55 V at ss_cold from leakage alone, and the wake-up depended on that level: one of four mismatch samples of wakelow found no operating point, and with `.option rshunt` pulling the tail to VSS the same sample took 20.4 us. The tail is now held at VSS while asleep, which gives the sleeping macro one operating point but took 8 us from READY to PG at ss_cold, as 250 nA charged about 1.2 pF of tail and wells from -0.5 V.
