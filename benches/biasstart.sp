@@ -26,7 +26,10 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 
 .control
 save v(VSTORE) v(PG) v(VLOAD) v(xdut.PDH) v(xdut.READY) v(xdut.VBN) v(xdut.VBP) @n.xdut.xbias.xmn5.nsg13_hv_nmos[ids]
-tran 10n 260u 0 50n
+* The step is held to 20 ns: with 50 ns the run stopped with 'timestep too
+* small' at tt as PG flipped on the ramp, the stall of doc/failures.md that the
+* comparator's positive feedback brings; 10, 20 and 30 ns passed there.
+tran 10n 260u 0 20n
 
 * RAMP CASE
 * Below about 0.6 V no gate switches and READY floats near half the rail,

@@ -5,10 +5,14 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. Each row below is a failing case that the review
 showed, the fix taken into the plan, and the bench or run that covers it. The
 second table holds the cases of a second reading of the plan, checked against
-the first whole circuit. Every figure names its run. All of them come from
-schematic netlists (kit devices, estimated wire loads, junction areas from the
-kit's MOS subcircuits); nothing here is extracted yet. "Sign-off run" means the run of ``make test``
-(``signoff run signoff/aalder.toml``) on the schematic at tt, ss_cold and ff_hot.
+the first whole circuit, and the third and fourth tables those of the reviews
+of the drawn core and of the plan for the drawn macro. Every figure names its
+run. The figures of the first two tables come from schematic netlists (kit
+devices, estimated wire loads, junction areas from the kit's MOS
+subcircuits), from runs before the core was drawn, unless a row says
+otherwise; later figures come with the rectifier core extracted and the other
+blocks as schematics. "Sign-off run" means the run of ``make test``
+(``signoff run signoff/aalder.toml``) at tt, ss_cold and ff_hot.
 
 First review
 ------------
@@ -186,7 +190,11 @@ Review of the first whole circuit
 The first whole circuit was read and rerun before the core was drawn. Figures
 below come from ``signoff sim`` runs of single benches at the three corners,
 on the schematic unless the row says the extracted core, and from the
-clean-clone run of ``.ci/run`` where the row says so.
+clean-clone run of ``.ci/run`` where the row says so. That clean-clone run is
+the one before the wake-up drive, the falling threshold and the stress bench
+were changed; the figures of this version are in the next table and in the
+README. The crossings, mismatch and model sections below are from runs of that
+earlier version too.
 
 .. list-table::
    :header-rows: 1
@@ -436,14 +444,12 @@ Mismatch and margins
   mended (doc/failures.md), and the last clean-clone run gave 0.60 to
   0.86 V with no failure. The same bench gives bias_ready_level, which
   fell to 51 / 61 / 42 % with the wider margin (open).
-- device_stress keeps 31 mV of margin at ff_hot on the extracted core
-  (3.569 V, a PMOS pass device from drain to gate), against 3.53 V on the
-  schematic. The figure is taken at the largest carrier of the
-  specification, no load and 105 C, where the rail is highest. The gate's
-  swing is set by the ratio of matched cap_cmim units, whose kit mismatch
-  puts the ratio's spread near 0.03 %, about 1 mV. We keep the row as it is
-  and record it here; one PMOS input unit fewer would lower the figure by an
-  estimated 80 mV and has not been drawn.
+- device_stress, as the stress bench read it before it took its three cases,
+  kept 31 mV of margin at ff_hot (3.569 V, a PMOS pass device from drain to
+  gate, read in the bench's first microsecond). With the three cases the
+  asleep case at ff_hot misses 3.6 V; see the table above and
+  signoff/pending. One PMOS input unit fewer would lower the figure by an
+  estimated 80 mV (by hand) and has not been drawn.
 
 Model
 -----

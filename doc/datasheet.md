@@ -33,13 +33,26 @@ VLOAD may carry at most 100 pF. With 15 kohm and 100 pF on VLOAD power-good rose
 | VREF | 0.6 V from at most 10 kohm | sets the 1.5 V rising threshold |
 | Temperature | -40 to 105 C | |
 
+## Absolute maximum ratings
+
+Beyond these the macro may be damaged. Operation is specified only under the operating conditions above.
+
+| Rating | Value | Source |
+|---|---|---|
+| Carrier field, awake | the EMF that gives 3.0 V peak at the pins with the macro awake and no load | the specification's largest carrier; stress bench, onset and settled hold at every corner |
+| Carrier field, asleep | the same EMF; the pins then rise to about 3.3 V peak | stress bench, PD entry and asleep case; at ff_hot the asleep case is open (see Limitations) |
+| Voltage across any pair of terminals of any device | 3.6 V | the specification's limit for the sg13_hv devices, row device_stress |
+| VDDL | 1.32 V | the top of the corner range (1.2 V +10 %) at which the level shifter's sg13_lv input inverter is simulated; not simulated above it |
+| PD | 0 V to VDDL | PD drives the gates of that sg13_lv inverter, whose supply is VDDL |
+| VREF | 0 to 3.6 V | VREF drives the gate of an sg13_hv_pmos of the comparator's input pair, whose drain sits near VSS; not simulated beyond 0.6 V |
+
 ## Operation
 
-From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY once its core current has reached its level and its loop has balanced. On a 100 us rail ramp READY rose at 0.80 / 0.98 / 0.66 V (tt / ss_cold / ff_hot), and after a PD release the generator's boost brought both taps within 50 mV in 2.5 / 6.3 / 0.9 us (biasstart, sign-off run). The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low. Its gate is pulled down by a limited current with a Miller capacitor to VLOAD, so VLOAD ramps over a few microseconds instead of sharing the store's charge at once.
+From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY once its core current has reached its level and its loop has balanced. The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low. Its gate is first pulled quickly from the rail to about one switch V_SG below it, until a copy of the switch's fingers conducts more than a small sink; then a limited current (0.9 Mohm of rhigh) with 1 pF of Miller capacitance to VLOAD ramps VLOAD over about 2.4 us at tt and 4.0 us at ss_cold (wakeup, single runs), instead of sharing the store's charge at once.
 
-Power-good has hysteresis. The divider shorts 3 of its 15 upper units while PG is high, so it falls at about 1.30 V, between 1.2 V and the rail that the switch is sized for (1.4 V). If the comparator loses its bias current while enabled, PG falls within 2 us (biasloss, sign-off run).
+Power-good has hysteresis. The divider shorts 4 of its 15 upper units while PG is high, so PG falls at about 1.25 V, above 1.2 V. If the comparator loses its bias current while enabled, PG falls within about 2 us (row comp_bias_loss).
 
-In sleep the taps are pulled to the rails, so every floating gate returns to an off level through R_Q, and the bridge rectifies passively. Wake-up takes the level shifter, the bias start, the comparator's decision and the switch's ramp in turn.
+In sleep the taps are pulled to the rails, so every floating gate returns to an off level through R_Q, and the bridge rectifies passively. The divider is cut at its top, so VDIV rests at VSS, and the comparator's tail is held at VSS, so the sleeping macro has one state. Wake-up takes the level shifter, the bias start, the comparator's decision and the switch's ramp in turn. At a release the comparator's tail gets eight extra units until IBC is sensed, and the comparator holds its first stage tied to its mirror for about 1.5 us more, so that a rail between the two thresholds, where sleep has left PG low, keeps PG low (row wake_below_threshold).
 
 ## Characteristics
 
@@ -105,7 +118,7 @@ The core is drawn by layout/aalder_rect.py with the kit's PCells and measures 19
 
 ## Plots
 
-`make plots` (aalder/plots.py) makes these from runs at tt with the core extracted: the chip and vce benches, pgth, pgfall and pdcurrent swept over temperature, and `make records`. The chip bench's EMF gives about 2.1 V peak at the pins under the rail's load (vin_end_v, 2.107 V at its end).
+These plots come from an earlier version, before the switch's two-phase drive, the comparator's release hold and the falling threshold near 1.25 V (it was 1.30 V then); they have not been remade for this one. `make plots` (aalder/plots.py) makes them from runs at tt with the core extracted: the chip and vce benches, pgth, pgfall and pdcurrent swept over temperature, and `make records`. The chip bench's EMF gives about 2.1 V peak at the pins under the rail's load (vin_end_v, 2.107 V at its end).
 
 ![Cold start, sleep and wake](img/chip_tt.png)
 
@@ -127,10 +140,10 @@ From -40 to 105 C at tt the rising threshold moves from 1.5028 to 1.5016 V and t
 
 ## Limitations
 
-- The rail dips to 1.334 V at ff_hot when a 15 kohm load connects at power-good, 32 mV above the falling threshold instead of 100 mV. The dip comes from the tuned coil's source impedance, not from the switch.
-- READY rises at 51 / 61 / 42 % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened. IBC peaks at about three times its final value for 1 us after a PD release, while READY is still low.
-- After a 1 V rail step the taps are still up to 78 mV off their levels 60 us later (make tapstep, schematic core).
-- device_stress keeps 31 mV of margin at ff_hot. The figure is the PMOS pass device's drain-to-gate voltage at the specification's largest carrier (3.0 V peak), no load and 105 C, where the rail is highest. The gate's swing is set by the ratio of matched capacitor units. The kit's cap_cmim mismatch (1 % over the square root of the area in um2) puts that ratio's spread near 0.03 %, about 1 mV of the swing, and the carrier search holds the amplitude within 1 % of 3.0 V. By hand, one PMOS input unit fewer (w_in from 0.25 to 0.23) would lower that voltage by about 80 mV at some cost in efficiency; it has not been drawn or simulated.
-- The macro's operating point converges only through ngspice's transient fallback at tt, so every figure is taken from a transient after the latches have settled.
-- The model's charge time is 13.6 % early at ss_cold, where the comparator takes longer from READY to PG in the charge than in any sweep. Its bridge form fits the charge's range within 0.2 to 0.9 of the weight (10 uA plus 3 %), and the wider range of the records only within 3.5, so the records' curves stand beside transistor points.
+- At the field that gives 3.0 V peak awake, a PMOS pass device sees @STRESS_FF@ V from drain to gate asleep at ff_hot (stress, clean-clone run), more than the 3.6 V rating: PD opens the load, the pins rise to about 3.3 V peak, and the PMOS floating gates rest on taps held at the rail. The onset, the settled hold and PD entry stay under 3.6 V at every corner. Until this is mended the asleep field at ff_hot is not covered by the ratings above; the item is open in signoff/pending.
+- The rail dips to @PGLOAD_FF@ V at ff_hot when a 15 kohm load connects at power-good, @MARGIN_FF@ mV above the falling threshold, against the 1.40 V that row pg_load_margin asks. The dip comes from the tuned coil's source impedance, not from the switch.
+- READY rises at @READY_LEVEL@ % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened. IBC peaks at about three times its final value for 1 us after a PD release, while READY is still low.
+- After a 1 V rail step the taps are still up to 78 mV off their levels 60 us later (make tapstep, schematic core, an earlier version).
+- PG may rise before READY after a release (wakeup at tt and ff_hot); the load switch waits for both.
+- The model's charge time is @MODEL_SS@ % early at ss_cold, where the comparator takes longer from READY to PG in the charge than in any sweep. Its bridge form fits the charge's range within 0.2 to 0.9 of the weight (10 uA plus 3 %), and the wider range of the records only within 3.5, so the records' curves stand beside transistor points.
 - The items still open are listed in signoff/pending.

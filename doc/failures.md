@@ -157,3 +157,4 @@ Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --co
 - Those two changes made the pair read a rail of 1.45 V, under the 1.5 V rising threshold, as above it at every corner (wakelow at vlow=1.45): the tail's fast rise kicked VDIV to 0.88 V through the pair's gates, FIRST charged before the mirror's copy sank, and the divider's hysteresis then held PG high and closed the switch. The committed circuit kept PG low there. A capacitor of 1 pF on VDIV, half the boost and a gain stage skewed to half its current each left PG rising. The comparator now holds FIRST tied to MIRROR and SECOND high for about 1.5 us after DEAD falls; PG stays under 0.2 mV at 1.45 V at every corner (new row wake_below_threshold) and at 1.485 V, and wake-up at ss_cold takes 12.2 us.
 - Holding FIRST at VSS for that delay instead of tying it to MIRROR kept PG low at 1.45 V, but FIRST then had to rise from VSS on 20 mV of overdrive, and wake-up at ss_cold took 14.1 us, with 15 of 20 mismatch samples of wakelow not waking within 22 us.
 - Moving the falling threshold from 1.30 to about 1.25 V (the hysteresis switch at the fourth unit) put the tap-one-unit-low fault's falling threshold near 1.40 V, on the edge of pg_falling's window, so that fault is now caught by pg_threshold, where it puts the rising threshold near 1.67 V.
+- biasstart stopped with 'timestep too small' at tt as PG flipped on its rail ramp, the stall of the power-good flip noted above, which came back with the stronger hysteresis step of the fourth unit. With its step held to 20 ns instead of 50 ns it passes at every corner; 10, 20 and 30 ns all passed at tt.
