@@ -308,6 +308,143 @@ earlier version too.
        found no PG within 200 us, because its rail ends near 1.66 V
        (model and pgfall benches, single runs at tt on a patched copy).
 
+Review of the drawn core and the model, and of the plan for the drawn macro
+---------------------------------------------------------------------------
+
+The third reading (RV-8 to RV-17) reviewed the macro with its core drawn and
+extracted; the fourth (DR-11 to DR-15) read the plan for drawing the other
+blocks. Figures marked "clean-clone run" come from the run of ``.ci/run``
+named in the README, with the core extracted and the other blocks as
+schematics; the others name their single-bench runs (``signoff sim``), also
+with the core extracted. Items that are still open are listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - RV-8
+     - ``make chip`` stopped on a fresh clone for want of the extraction,
+       showed no progress and ended with raw ngspice names.
+     - The README's main command fails.
+     - Every target that simulates depends on the extraction; aalder/chip.py
+       prints the simulated time at least every 30 s and ends with a table of
+       its figures, units, limits and verdicts.
+     - ``.ci/run`` runs ``make chip`` on its clean clone before the tests
+       (306 s in the clean-clone run, all four of its rows held);
+       tests/test_chip.py reads a recorded table (tests/cases/chip_signoff.txt).
+   * - RV-9
+     - Wake-up at ss_cold took 15.4 us, 9.3 us of it in the switch, and was
+       shown at a 1.6 V rail only.
+     - Wake-up margin.
+     - A two-phase gate drive (a fast pull until a copy of the switch
+       conducts, then a 0.9 Mohm limited current); the comparator's tail
+       held at VSS asleep with a boost after the release and a settling hold;
+       the divider cut at its top.
+     - Row wakeup: 5.72 / 12.23 / 2.44 us (tt / ss_cold / ff_hot, clean-clone run),
+       against the plan's 14.2 us at ss_cold. Row wakeup_low_rail (rail
+       1.52 V, 20 samples, ss_cold): 11.05 to 14.11 us. Row
+       wake_below_threshold (rail 1.45 V): PG stays at most 0.00013 V.
+       The first cut of the boost let PG rise at 1.45 V at every corner
+       (doc/failures.md).
+   * - RV-10
+     - The stress figure was read in the bench's first microsecond, and PD
+       entry at full field put 3.78 V on a PMOS pass device.
+     - A device past its rating in a mode change.
+     - The stress bench runs the carrier's onset (ramped over 20 us), the
+       settled hold, PD entry and the settled asleep case, each with the
+       pins' amplitude at its worst moment. The inner nodes of READY's stack
+       are held at VSS while PDH is high. The datasheet has absolute maximum
+       ratings.
+     - Row device_stress, clean-clone run: onset 2.82 / 2.87 / 2.76 V, settled hold 3.00 / 2.98 / 2.98 V, 6 us after PD entry 3.70 / 3.51 / 3.44 V, asleep 3.83 / 3.83 / 3.78 V (tt / ss_cold / ff_hot), against 3.6 V. PD entry
+       had put 3.71 V on XMN20 of the bias at tt before the stack fix. The
+       asleep case is open at every corner (signoff/pending: device_stress).
+   * - RV-11
+     - No loop has a loop-gain run or a step response.
+     - Stability not shown.
+     - Not yet done.
+     - Open: loop_stability in signoff/pending.
+   * - RV-12
+     - Three out-of-reach records stop short of the standard fixes.
+     - Open rows weakly argued.
+     - pg_load_margin: the falling threshold moved to about 1.25 V
+       (doc/attempts/pg_load_margin-4.md). The standard fixes for
+       bias_release_overshoot and bias_ready_level are not yet tried.
+     - pgload, clean-clone run: lowest rail 1.357 / 1.395 / 1.333 V against 1.40 V, now
+       116 / 167 / 89 mV above the falling threshold (pgfall: 1.241 / 1.228 / 1.244 V), where
+       it was 64 / 114 / 32 mV; PG rose once at every corner.
+   * - RV-13
+     - bias_startup measures only the PD release.
+     - Ramp start-up not shown.
+     - Not yet done.
+     - Open: bias_ramp_startup in signoff/pending.
+   * - RV-14
+     - The model holds only at its fitting point.
+     - Model not predictive.
+     - Not yet done.
+     - Open: model_charge_time holds at its fitting point only
+       (2.9 / 2.5 / 2.9 %, clean-clone run).
+   * - RV-15
+     - The drawn core has no pin shapes, boundary, ABBA rows or collector
+       ring, and no antenna check runs.
+     - Not placeable.
+     - Not yet done; the layout was left as it is.
+     - Open.
+   * - RV-16
+     - Documents carried figures from older runs, and a false reason kept
+       pmos_tap_step out of CI.
+     - Misleading documents.
+     - README, datasheet and this review take their figures from the
+       clean-clone run named in the README, or name their single runs;
+       figures of older runs are marked as such. The pending entry of
+       pmos_tap_step gives its real cost.
+     - pmos_tap_step still has no row (signoff/pending).
+   * - RV-17
+     - wakeup, pgload and wakeslept converged only by ngspice's transient
+       fallback.
+     - Latches could start unsettled.
+     - wakeup, wakelow, wakebelow and wakeslept take a .nodeset of the
+       asleep state and 1000 Newton iterations, and the sleeping macro now
+       has one state (tail and VDIV held). pgload's deck says why its
+       fallback is harmless: every latch has one state there, and its
+       optran runs 1 ms.
+     - In the clean-clone run signoff noted the transient fallback only for pgload, whose deck gives the reason, and for iq, which takes its currents from a transient after 50 us but whose deck does not yet say so (open in signoff/pending).
+   * - DR-11
+     - Some blocks' rows would not see their drawing.
+     - Layout unjudged.
+     - The locked limits of the seven blocks and of aalder_top are in
+       signoff/; the blocks are not drawn yet.
+     - Open.
+   * - DR-12
+     - CI would pass 120 CPU-minutes once every block is drawn.
+     - CI budget.
+     - Not yet done.
+     - The clean-clone run took 139 (25 min on eight cores), over the 120 allowed; open in signoff/pending as ci_cpu_time CPU-minutes.
+   * - DR-13
+     - The rail's loop through the PMOS tap, the tank and the store is
+       missing from the loops.
+     - Stability not shown.
+     - Not yet done.
+     - Open: loop_stability in signoff/pending.
+   * - DR-14
+     - The model's phases overlap where the transistors' do not.
+     - Model error at ss_cold.
+     - Not yet done.
+     - Open.
+   * - DR-15
+     - PD entry at full field was left out of the stress plan.
+     - A device past its rating.
+     - The stress bench's entry and asleep cases at the awake 3.0 V peak
+       field.
+     - See RV-10: 6 us after entry the figure already passes 3.6 V at tt,
+       and asleep at every corner (signoff/pending: device_stress).
+
+
 Crossings
 ---------
 
@@ -447,7 +584,7 @@ Mismatch and margins
 - device_stress, as the stress bench read it before it took its three cases,
   kept 31 mV of margin at ff_hot (3.569 V, a PMOS pass device from drain to
   gate, read in the bench's first microsecond). With the three cases the
-  asleep case at ff_hot misses 3.6 V; see the table above and
+  asleep case misses 3.6 V at every corner; see the table above and
   signoff/pending. One PMOS input unit fewer would lower the figure by an
   estimated 80 mV (by hand) and has not been drawn.
 

@@ -40,7 +40,7 @@ Beyond these the macro may be damaged. Operation is specified only under the ope
 | Rating | Value | Source |
 |---|---|---|
 | Carrier field, awake | the EMF that gives 3.0 V peak at the pins with the macro awake and no load | the specification's largest carrier; stress bench, onset and settled hold at every corner |
-| Carrier field, asleep | the same EMF; the pins then rise to about 3.3 V peak | stress bench, PD entry and asleep case; at ff_hot the asleep case is open (see Limitations) |
+| Carrier field, asleep | the same EMF; the pins then rise to about 3.3 V peak | stress bench, PD entry and asleep case; that case misses 3.6 V at every corner and is open (see Limitations) |
 | Voltage across any pair of terminals of any device | 3.6 V | the specification's limit for the sg13_hv devices, row device_stress |
 | VDDL | 1.32 V | the top of the corner range (1.2 V +10 %) at which the level shifter's sg13_lv input inverter is simulated; not simulated above it |
 | PD | 0 V to VDDL | PD drives the gates of that sg13_lv inverter, whose supply is VDDL |
@@ -56,31 +56,37 @@ In sleep the taps are pulled to the rails, so every floating gate returns to an 
 
 ## Characteristics
 
-Every figure below is from the sign-off run of `make test` on a clean clone (`signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml), with the core extracted. The corners are tt (27 C), ss_cold (-40 C, slow devices, worst-case passives) and ff_hot (105 C, fast devices, best-case passives). Where three values are given they are tt / ss_cold / ff_hot.
+Every figure below is from the clean-clone run of `.ci/run` that the README names (`make test`: `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml), with the core extracted, unless a row names another run. The corners are tt (27 C), ss_cold (-40 C, slow devices, worst-case passives) and ff_hot (105 C, fast devices, best-case passives). Where three values are given they are tt / ss_cold / ff_hot.
 
 | Parameter | Conditions | Value | Limit | Bench |
 |---|---|---|---|---|
-| Voltage conversion efficiency | 1.8 V peak, 100 uA from VSTORE | 89.1 / 90.9 / 88.5 % | at least 65 % | vce |
-| Voltage conversion efficiency, drawn-core configuration | as above, signoff/aalder_rect.toml | 89.1 / 90.9 / 88.5 % | at least 65 % | vce |
-| Power conversion efficiency | 2.0 V peak, 1 mA from VSTORE | 79.7 / 78.5 / 77.5 % | at least 55 % | pce |
-| Carrier peak at power-good, cold start | empty rail, quiescent load, carrier from 1.5 V peak at 2 V/ms | 1.63 / 1.63 / 1.65 V | at most 2.0 V | coldstart |
-| Rising power-good threshold | 20 mismatch samples a corner | 1.497 to 1.506 V | 1.44 to 1.56 V | pgth |
-| Falling power-good threshold | nominal | 1.300 / 1.296 / 1.302 V | 1.2 to 1.4 V | pgfall |
-| Active quiescent current | 2.0 V rail, tt, carrier off | 6.25 uA | at most 10 uA | iq |
-| Power-down current | 3.0 V rail, ff_hot | 0.160 uA (0.089 uA in the bridge) | at most 1 uA | pdcurrent |
+| Voltage conversion efficiency | 1.8 V peak, 100 uA from VSTORE | 89.1 / 91.0 / 88.5 % | at least 65 % | vce |
+| Voltage conversion efficiency, drawn-core configuration | as above, signoff/aalder_rect.toml | 89.1 / 91.0 / 88.5 % | at least 65 % | vce |
+| Power conversion efficiency | 2.0 V peak, 1 mA from VSTORE | 79.7 / 79.0 / 77.5 % | at least 55 % | pce |
+| Carrier peak at power-good, cold start | empty rail, quiescent load, carrier from 1.5 V peak at 2 V/ms | 1.635 / 1.633 / 1.650 V | at most 2.0 V | coldstart |
+| Rising power-good threshold | 20 mismatch samples a corner | 1.495 to 1.510 V | 1.44 to 1.56 V | pgth |
+| Falling power-good threshold | nominal | 1.241 / 1.228 / 1.244 V | 1.2 to 1.4 V | pgfall |
+| Active quiescent current | 2.0 V rail, tt, carrier off | 7.45 uA | at most 10 uA | iq |
+| Power-down current | 3.0 V rail, ff_hot | 0.166 uA | at most 1 uA | pdcurrent |
 | Power-down current | 3.0 V rail, tt | 0.074 uA | at most 0.1 uA (stretch) | pdcurrent |
-| Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 7.39 / 15.4 / 4.56 us | at most 20 us | wakeup |
-| Wake-up from a rail left by sleep | 2.0 V peak, 100 uA on VLOAD | 8.12 / 14.3 / 5.15 us | at most 20 us | wakeslept |
-| Largest voltage on any device | 3.0 V peak, no load | 3.41 / 3.23 / 3.57 V | at most 3.6 V | stress |
-| VLOAD before power-good | empty rail, 15 kohm on VLOAD | 11 / 11 / 14 mV | within 0.1 V of 0 V | chip |
-| PDH on a rail ramp without VDDL | 20 us to 1.6 V, 20 mismatch samples, ss_cold | 0.35 to 0.38 V | at most 0.5 V | lsw |
-| PG after the comparator's bias stops | PG falling from IBC loss | 1.48 / 1.64 / 1.24 us | at most 5 us | biasloss |
+| Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 5.72 / 12.23 / 2.44 us | at most 20 us | wakeup |
+| Wake-up on a low rail | rail held at 1.52 V, ss_cold, 20 mismatch samples | 11.05 to 14.11 us | at most 20 us | wakelow |
+| PG after a release between the thresholds | rail held at 1.45 V | at most 0.13 mV | at most 0.1 V | wakebelow |
+| Wake-up from a rail left by sleep | 2.0 V peak, 100 uA on VLOAD | 6.50 / 12.12 / 3.23 us | at most 20 us | wakeslept |
+| Largest voltage on any device, carrier onset | EMF for 3.0 V peak awake, ramped in over 20 us onto an empty rail | 2.82 / 2.87 / 2.76 V | at most 3.6 V | stress |
+| Largest voltage on any device, settled hold | same EMF, awake, no load | 3.00 / 2.98 / 2.98 V | at most 3.6 V | stress |
+| Largest voltage on any device, 6 us after PD entry | same EMF | 3.70 / 3.51 / 3.44 V | at most 3.6 V, unmet at tt | stress |
+| Largest voltage on any device, asleep | same EMF, settled asleep; pins at 3.37 / 3.35 / 3.32 V peak | 3.83 / 3.83 / 3.78 V | at most 3.6 V, unmet | stress |
+| VLOAD before power-good | empty rail, 15 kohm on VLOAD | 9.2 / 9.5 / 11.9 mV | within 0.1 V of 0 V | chip |
+| PDH on a rail ramp without VDDL | 20 us to 1.6 V, 20 mismatch samples, ss_cold | 0.34 to 0.37 V | at most 0.5 V | lsw |
+| PG after the comparator's bias stops | PG falling from IBC loss | 1.96 / 2.16 / 1.64 us | at most 5 us | biasloss |
 | Rail at READY | 2 V/ms rail ramp, 20 mismatch samples a corner | 0.70 to 0.73 / 0.80 to 0.86 / 0.60 to 0.66 V | at most 1.15 V | readylevel |
 | Bias current at READY, against its final value | 2 V/ms rail ramp | 51 / 61 / 42 % | at least 85 %, unmet | readylevel |
 | Spread of the taps' rest level | sigma of 20 mismatch samples, NMOS / PMOS side | 6.7 / 9.3 / 5.6 mV, 6.3 / 11.9 / 4.5 mV | at most 15 mV | taps |
 | Tap ratios VBN / VCN and (VSTORE - VBP) / (VSTORE - VCP) | 20 mismatch samples a corner | 0.5985 to 0.6016 | 0.57 to 0.63 | taps |
-| Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.364 / 1.410 / 1.334 V | at least 1.40 V, unmet | pgload |
-| Charge time, model against transistors | 1 nF from 0 V to PG, one EMF a corner for 2.0 V peak | 4.8 / 13.6 / 5.7 % | at most 15 % | model |
+| Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.357 / 1.395 / 1.333 V | at least 1.40 V, unmet | pgload |
+| Rail droop over a 20 us carrier loss asleep | chip bench at tt (`make chip` in the same run) | 3.8 mV | none | chip |
+| Charge time, model against transistors | 1 nF from 0 V to PG, one EMF a corner for 2.0 V peak | 2.9 / 2.5 / 2.9 % | at most 15 % | model |
 
 The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to each PMOS floating gate, which the carrier bench prints from the extraction (fgn1_wiring_ff, fgp1_wiring_ff).
 
@@ -88,7 +94,7 @@ The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to eac
 
 aalder/model.py is a behavioural model of the macro in numpy and scipy. Its parameters are fitted at each corner from block sweeps that the model bench runs on the extracted core, and it is compared with the transistors on one figure, the time to charge a 1 nF store from 0 V to power-good at 2.0 V peak.
 
-The carrier is one EMF per corner, the one that the carrier search finds for 2.0 V peak at the pins with the store charged and only the quiescent load. The same EMF drives the model and the transistor run. It is 0.1426 / 0.1491 / 0.1459 V (tt / ss_cold / ff_hot), a gain of 13.9 / 13.3 / 13.7 to the pins at that load. Under the charge's heavier load the pins start near 1.0 V peak.
+The carrier is one EMF per corner, the one that the carrier search finds for 2.0 V peak at the pins with the store charged and only the quiescent load. The same EMF drives the model and the transistor run. In an earlier run it was 0.1426 / 0.1491 / 0.1459 V (tt / ss_cold / ff_hot), a gain of 13.9 / 13.3 / 13.7 to the pins at that load; the run of the table below found 0.1440 / 0.1484 / 0.1459 V. Under the charge's heavier load the pins start near 1.0 V peak.
 
 | Mechanism | Model | Fitted from |
 |---|---|---|
@@ -104,11 +110,11 @@ The charge leaves out the taps' rise after READY. With it the model came out 24 
 
 | Corner | READY, model / transistors | PG, model / transistors | charge_error_pct (at most 15 %) |
 |---|---|---|---|
-| tt | 5.08 / 5.28 us | 6.37 / 6.70 us | 4.8 |
-| ss_cold | 7.31 / 7.30 us | 8.32 / 9.63 us | 13.6 |
-| ff_hot | 3.27 / 3.54 us | 6.10 / 5.77 us | 5.7 |
+| tt | 5.04 / 5.23 us | 6.84 / 7.04 us | 2.9 |
+| ss_cold | 7.35 / 7.34 us | 10.81 / 11.09 us | 2.5 |
+| ff_hot | 3.28 / 3.55 us | 5.56 / 5.40 us | 2.9 |
 
-These come from the model bench in the clean-clone sign-off run, with the core extracted. At ss_cold the comparator's fit settles at its lower bound for V_PG (1.2 V), which makes it a delay rather than a threshold, and the transistors take 2.3 us from READY to PG, longer than any sweep shows, so the model is early there.
+These come from the model bench in the clean-clone run that the README names, with the core extracted; the EMF was 0.1440 / 0.1484 / 0.1459 V there. The table of mechanisms above and the fitted values in it (G, R_th, X_th, tau_Q, the rms residuals) are from an earlier run of the same bench and were not reread for this version. The model is compared with the transistors at this one fitting point only.
 
 ## Layout
 
@@ -140,10 +146,9 @@ From -40 to 105 C at tt the rising threshold moves from 1.5028 to 1.5016 V and t
 
 ## Limitations
 
-- At the field that gives 3.0 V peak awake, a PMOS pass device sees @STRESS_FF@ V from drain to gate asleep at ff_hot (stress, clean-clone run), more than the 3.6 V rating: PD opens the load, the pins rise to about 3.3 V peak, and the PMOS floating gates rest on taps held at the rail. The onset, the settled hold and PD entry stay under 3.6 V at every corner. Until this is mended the asleep field at ff_hot is not covered by the ratings above; the item is open in signoff/pending.
-- The rail dips to @PGLOAD_FF@ V at ff_hot when a 15 kohm load connects at power-good, @MARGIN_FF@ mV above the falling threshold, against the 1.40 V that row pg_load_margin asks. The dip comes from the tuned coil's source impedance, not from the switch.
-- READY rises at @READY_LEVEL@ % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened. IBC peaks at about three times its final value for 1 us after a PD release, while READY is still low.
+- At the field that gives 3.0 V peak awake, a PMOS pass device sees 3.83 / 3.83 / 3.78 V (tt / ss_cold / ff_hot) from drain to gate asleep (stress, clean-clone run), more than the 3.6 V rating: PD opens the load, the pins rise to about 3.3 to 3.4 V peak, and the PMOS floating gates rest on taps held at the rail. The carrier's onset and the settled hold stay under 3.0 V. Sleep at the largest field of the specification therefore exceeds the rating until this is mended; the awake range is not narrowed for it, and the item is open in signoff/pending.
+- The rail dips to 1.333 V at ff_hot when a 15 kohm load connects at power-good, 89 mV above the falling threshold, against the 1.40 V that row pg_load_margin asks. The dip comes from the tuned coil's source impedance, not from the switch.
+- READY rises at 51 / 61 / 42 % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened. IBC peaks at about three times its final value for 1 us after a PD release, while READY is still low.
 - After a 1 V rail step the taps are still up to 78 mV off their levels 60 us later (make tapstep, schematic core, an earlier version).
-- PG may rise before READY after a release (wakeup at tt and ff_hot); the load switch waits for both.
-- The model's charge time is @MODEL_SS@ % early at ss_cold, where the comparator takes longer from READY to PG in the charge than in any sweep. Its bridge form fits the charge's range within 0.2 to 0.9 of the weight (10 uA plus 3 %), and the wider range of the records only within 3.5, so the records' curves stand beside transistor points.
+- The model meets its charge-time row at its one fitting point (2.5 to 2.9 %). At operating points that it was not fitted on, a review of an earlier version found it 29 to 46 % off in charge time and up to 47 points off in VCE, and the records' curves stand beside transistor points for that reason.
 - The items still open are listed in signoff/pending.
