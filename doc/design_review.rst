@@ -424,7 +424,7 @@ signoff/pending.
      - CI would pass 120 CPU-minutes once every block is drawn.
      - CI budget.
      - Not yet done.
-     - The clean-clone run took 139 (25 min on eight cores), over the 120 allowed; open in signoff/pending as ci_cpu_time CPU-minutes.
+     - The clean-clone run took 139 CPU-minutes (25 min on eight cores), and a rerun with only the documents changed 147, over the 120 allowed; open in signoff/pending as ci_cpu_time.
    * - DR-13
      - The rail's loop through the PMOS tap, the tank and the store is
        missing from the loops.
