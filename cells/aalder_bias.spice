@@ -60,9 +60,8 @@ XMP29 readyb level VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ strong pull-up for a
 XMN20 readyb balance stack VSS sg13_hv_nmos w=0.5u l=4u $ weak, see XMP18
 XMN21 stack armed stack2 VSS sg13_hv_nmos w=0.5u l=4u $ weak, see XMP19
 XMN30 stack2 level VSS VSS sg13_hv_nmos w=0.5u l=4u $ weak, see XMP29
-* The stack's inner nodes float once its gates fall at PD entry, and the gates'
-* fall kicked them to -1.04 V at tt with the rail at 2.78 V (stress bench), which
-* put 3.71 V across XMN20. XMN31 and XMN32 hold them at VSS while PDH is high.
+* The stack's inner nodes are held at VSS while PDH is high. Left floating, the
+* gates' fall at PD entry kicked them below VSS and put 3.71 V across XMN20.
 XMN31 stack PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset, on before the gates fall
 XMN32 stack2 PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset, on before the gates fall
 XC2 VSTORE readyb cap_cmim w=4u l=4u $ 24 fF keeps readyb at the rail while the logic cannot switch

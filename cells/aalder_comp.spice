@@ -34,26 +34,17 @@ XMDEADP DEAD ALIVE VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u ; weak, so DEAD trips 
 XMDEADN DEAD ALIVE VSS VSS sg13_hv_nmos w=1u l=0.45u ; logic
 
 * TAIL BOOST
-* The tail and the pair's wells, about 1.2 pF, start from VSS after a release, and
-* 250 nA alone took 8 us to bring them to the tail's level at ss_cold (wakeup).
-* While DEAD is high XMBOOST adds eight units, which stop once IBC has been
-* sensed, about 1 us after it starts, so the pair runs on its own 250 nA from
-* then on.
+* The tail and the pair's wells (about 1.2 pF) start from VSS after a release.
+* Eight extra units charge them while DEAD is high, since 250 nA alone took 8 us.
 XMLIVEP LIVE DEAD VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; logic
 XMLIVEN LIVE DEAD VSS VSS sg13_hv_nmos w=1u l=0.45u ; logic
 XMBOOST BOOST IBC VSTORE VSTORE sg13_hv_pmos w=64u l=4u ; 8:1, 2 uA
 XMBOOSTSW TAIL LIVE BOOST VSTORE sg13_hv_pmos w=1u l=0.4u ; on while DEAD is high
 
 * SETTLING HOLD
-* Right after a release the tail, the mirror and VDIV are still moving. The tail's
-* rise couples through the pair's gates into VDIV, and FIRST charges before the
-* mirror's copy sinks, so the pair read a rail of 1.45 V as above the threshold
-* at every corner (wakelow at vlow=1.45), and the divider's hysteresis then held
-* PG high. For a delay after DEAD falls, HOLD ties FIRST to MIRROR, where the
-* gain device sits at its trip, and holds SECOND high, so PG stays low. Released
-* from there, FIRST needs only tens of mV to decide, where from VSS it took
-* 5 us on 20 mV of overdrive at ss_cold. An eighth of a unit charges XCDLY to
-* the inverter's trip in about 1.5 us at a 1.5 V rail.
+* For about 1.5 us after DEAD falls, FIRST is tied to MIRROR and SECOND held high.
+* Without it the settling tail kicked VDIV and PG rose on a rail below the
+* threshold, which the divider's hysteresis then held.
 XMDLY DLY IBC VSTORE VSTORE sg13_hv_pmos w=1u l=4u ; 1:8, 31 nA
 XCDLY DLY VSS cap_cmim w=6.5u l=6.5u ; 63 fF
 XMDLYRST DLY DEAD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum reset while DEAD is high
@@ -77,11 +68,7 @@ XMPDHN PDHBAR PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ; logic
 XMBIASOFF IBC PDHBAR VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; turns every mirror copy off
 XMFIRSTOFF FIRST PDH VSS VSS sg13_hv_nmos w=1u l=0.45u ; holds the gain device off
 XMSECONDOFF SECOND PDHBAR VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u ; holds PG low
-* Without XMTAILOFF the tail floated while asleep, at a level that leakage alone set
-* (0.31 V at tt, 0.55 V at ss_cold), so the wake-up time hung on it and the
-* operating point of a sleeping macro had no unique solution: one of four
-* mismatch samples of wakelow found none. Held at VSS it starts every wake from
-* one state.
+* The tail is held at VSS while asleep, so every wake starts from one state.
 XMTAILOFF TAIL PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; minimum reset, pA through XMTAIL while asleep
 
 * WIRE LOAD

@@ -20,7 +20,7 @@ XMPE EN ENB VSTORE VSTORE sg13_hv_pmos w=2u l=0.4u              $ twice the NMOS
 XMND GATE EN SLOW VSS sg13_hv_nmos w=2u l=0.45u                 $ source-degenerated pull-down
 XRG SLOW VSS VSS rhigh w=0.5u l=80u b=3                         $ 0.9 Mohm, about 1.4 uA at a 2.0 V rail
 XMPD GATE EN VSTORE VSTORE sg13_hv_pmos w=4u l=0.4u             $ opens the switch within 20 ns
-XCM1 GATE VLOAD cap_cmim w=18u l=18u                            $ 0.5 pF, VLOAD ramp about 4 us at tt, 9 us at ss -40 C
+XCM1 GATE VLOAD cap_cmim w=18u l=18u                            $ 0.5 pF, with XRG a VLOAD ramp of about 2.4 us at tt, 4 us at ss -40 C
 XCM2 GATE VLOAD cap_cmim w=18u l=18u                            $ same as XCM1
 Cw_gate GATE VSS 20f                                            $ wire load along the switch fingers
 

@@ -19,7 +19,7 @@ The rectifier core (pass devices, control capacitors and R_Q) is drawn and extra
 
 VDDL and the logic that drives PD must stay powered throughout sleep, from a supply other than VLOAD. If they are supplied from VLOAD, sleep opens the load switch, VDDL collapses with VLOAD, and the level shifter then resets PDH low, which wakes the macro again. Without VDDL the macro never sleeps, which is the state needed at cold start.
 
-VLOAD may carry at most 100 pF. With 15 kohm and 100 pF on VLOAD power-good rose once at every corner; with 200 pF the rail touched the falling threshold at ff_hot (pgload, single-bench runs on the extracted core).
+VLOAD may carry at most 100 pF. With 15 kohm and 100 pF on VLOAD power-good rose once at every corner (row pg_single_rise, clean-clone run, core extracted). With 200 pF the rail touched the falling threshold at ff_hot in a single pgload run of an earlier version, when that threshold was 1.30 V.
 
 ## Operating conditions
 
@@ -48,7 +48,7 @@ Beyond these the macro may be damaged. Operation is specified only under the ope
 
 ## Operation
 
-From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY once its core current has reached its level and its loop has balanced. The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low. Its gate is first pulled quickly from the rail to about one switch V_SG below it, until a copy of the switch's fingers conducts more than a small sink; then a limited current (0.9 Mohm of rhigh) with 1 pF of Miller capacitance to VLOAD ramps VLOAD over about 2.4 us at tt and 4.0 us at ss_cold (wakeup, single runs), instead of sharing the store's charge at once.
+From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias starts on the rising rail and raises READY once its core current has reached its level and its loop has balanced. The compensated bridge then lifts the rail, and power-good rises at 1.5 V. The load switch closes when PG and READY are high and PDH is low. Its gate is first pulled quickly from the rail to about one switch V_SG below it, until a copy of the switch's fingers conducts more than a small sink; then a limited current (0.9 Mohm of rhigh) with 1 pF of Miller capacitance to VLOAD ramps VLOAD over about 2.4 us at tt and 4.0 us at ss_cold (switch_us of single wakeup runs, core extracted), instead of sharing the store's charge at once.
 
 Power-good has hysteresis. The divider shorts 4 of its 15 upper units while PG is high, so PG falls at about 1.25 V, above 1.2 V. If the comparator loses its bias current while enabled, PG falls within about 2 us (row comp_bias_loss).
 
