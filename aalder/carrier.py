@@ -23,12 +23,14 @@ LEGS = {1: "rf_p", 2: "rf_n"}
 # and a corner not listed starts from the typical one. The stress case starts
 # its rail high on purpose, since it takes the rail as it comes.
 CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.754, 0.891), "ss_cold": (12.22, 0.909), "ff_hot": (12.51, 0.886)}},
-         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (7.023, 0.807), "ss_cold": (6.81, 0.841), "ff_hot": (6.98, 0.781)}},
-         "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (13.12, 0.95), "ss_cold": (13.36, 0.95), "ff_hot": (13.12, 0.95)},
+         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (7.023, 0.807), "ss_cold": (6.85, 0.840), "ff_hot": (6.98, 0.781)}},
+         "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (12.91, 0.95), "ss_cold": (13.11, 0.95), "ff_hot": (12.78, 0.95)},
                     "unsettled": True}}
 CARRIER_HZ = 13.56e6
 RUN = {"thold": 1e-9, "tramp": 0.0}
-AWAKE = [".nodeset v(xdut.PDH)=0 v(xdut.READY)={vst}"]
+# Awake the sleep pump's node and the PMOS pulls' inner nodes sit at the
+# rail; without them the operating point of a restart near 2.75 V failed.
+AWAKE = [".nodeset v(xdut.PDH)=0 v(xdut.READY)={vst} v(xdut.xgen.npl3)={vst} v(xdut.xgen.npl4)={vst} v(xdut.xgen.xpu)={vst}"]
 # The asleep start settles with the carrier off for this long: the floating
 # gates follow their taps through R_Q with 5 to 20 us over corners.
 SETTLE_S = 150e-6
@@ -434,10 +436,18 @@ def stress_run(setting, params, tag, saved, stop, checks=(), limit=None, toleran
     return waves, float(found[1])
 
 
-def rail_and_common(waves):
-    """The rail at the end of a run and the mean of the RF nodes over its last whole cycles."""
+def taps_and_common(waves):
+    """The rail, the RF nodes' mean and the PMOS taps' means over a run's last whole cycles, as .ic lines.
+
+    The PMOS taps rest where the sleep pump and the replica hold them, which no
+    operating point finds, since the pump runs on the carrier alone.
+    """
     edges = efficiency.whole_cycles(waves["time"], waves["rf_p"] - waves["rf_n"], CYCLES)
-    return float(waves["vstore"][-1]), common_mean(waves, edges)
+    span = edges[-1] - edges[0]
+    means = {net: efficiency.integral(waves["time"], waves[net], edges[0], edges[-1]) / span for net in ("xdut.vcp", "xdut.vbp")}
+    middle = common_mean(waves, edges)
+    line = f".ic v(rf_p)={middle:.6g} v(rf_n)={middle:.6g} " + " ".join(f"v({net})={value:.6g}" for net, value in means.items())
+    return float(waves["vstore"][-1]), line
 
 
 def stress_cases(setting, params, result):
@@ -459,12 +469,12 @@ def stress_cases(setting, params, result):
     run goes on for ENTRY_S, while the pins and the rail respond.
 
     The rail, the pins and the floating gates keep rising for longer than
-    ENTRY_S after the edge. So the asleep run starts from the operating point
-    with PD high, which puts the taps at their sleep level for its rail, and
-    runs until the pins, the rail, the taps and the floating gates have
-    settled. A probe run of PROBE_S asleep first finds the rail and the RF
-    mean that the asleep run starts from, so that it starts near its settled
-    state. The pd case is the worse of the two runs.
+    ENTRY_S after the edge. So the asleep run goes on from where entry ended:
+    its operating point has PD high, with the rail, the RF nodes' mean and the
+    PMOS taps held at their level over entry's last cycles, and it runs until
+    the pins, the rail, the taps and the floating gates have settled. A probe
+    run of PROBE_S asleep, started the same way, first moves that state closer
+    to settled. The pd case is the worse of the two runs.
     """
     circuits = netlist.subcircuits([setting["netlist"], TOP])
     devices = netlist.flatten(circuits, "aalder_top", "xdut", PINS)
@@ -488,14 +498,13 @@ def stress_cases(setting, params, result):
     cases["hold"] = measure(waves, SKIP_S, tpd, "entry")
     cases["entry"] = measure(waves, tpd, stops["entry"], "entry")
     stops["entry"] -= tpd
-    rail, middle = rail_and_common(waves)
+    rail, start = taps_and_common(waves)
 
     asleep = params | {"tonset": 1e-12, "vddl": vdd, "pd0": vdd, "pd1": vdd, "tpd": 1.0}
-    waves, _ = stress_run(setting, asleep | {"vst": rail}, "probe", saved, SKIP_S + PROBE_S,
-                          extra=[*ASLEEP, f".ic v(rf_p)={middle:.6g} v(rf_n)={middle:.6g}"])
-    rail, middle = rail_and_common(waves)
+    waves, _ = stress_run(setting, asleep | {"vst": rail}, "probe", saved, SKIP_S + PROBE_S, extra=[*ASLEEP, start])
+    rail, start = taps_and_common(waves)
     waves, stops["asleep"] = stress_run(setting, asleep | {"vst": rail}, "asleep", saved, 2 * SKIP_S, ASLEEP_CHECKS, ASLEEP_LIMIT_S,
-                                        SETTLED_MV, extra=[*ASLEEP, f".ic v(rf_p)={middle:.6g} v(rf_n)={middle:.6g}"])
+                                        SETTLED_MV, extra=[*ASLEEP, start])
     cases["asleep"] = measure(waves, SKIP_S, stops["asleep"], "asleep")
     cases["pd"] = max(cases["entry"], cases["asleep"], key=lambda case: case[0])
     return cases, stops

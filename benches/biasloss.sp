@@ -11,7 +11,7 @@ CST VSTORE 0 1n
 * level shifter keeps the divider and the comparator enabled. PG loads the
 * divider and the switch.
 XBIAS VSTORE 0 PDB READY IBC IBG aalder_bias
-XGEN VSTORE 0 READY IBG VBN VCN VBP VCP aalder_compgen
+XGEN VSTORE 0 READY IBG VBN VCN VBP VCP 0 PDC aalder_compgen
 XDIV VSTORE 0 PDC PG VDIV aalder_divider
 XCOMP VDIV VREF PG VSTORE 0 PDC IBC aalder_comp
 XSW VSTORE VLOAD 0 PG READY PDC aalder_loadsw

@@ -14,7 +14,7 @@ VA_SW VSTORE A_SW 0
 * RECTIFIER
 XRECT RF_P RF_N A_RECT 0 VBN VCN VBP VCP aalder_rect
 XCOLD RF_P RF_N A_COLD 0 aalder_coldstart
-XGEN A_GEN 0 READY IBG VBN VCN VBP VCP aalder_compgen
+XGEN A_GEN 0 READY IBG VBN VCN VBP VCP RF_P PDH aalder_compgen
 
 * BIAS AND POWER-GOOD
 XBIAS A_BIAS 0 PDH READY IBC IBG aalder_bias

@@ -7,7 +7,8 @@ AALDER whole macro: cold start, power-good, load, sleep with carrier loss, wake
 * sleeps. PG rose by 7.1 us at every corner in the sign-off run (4.9 / 7.0 /
 * 3.7 us at tt / ss_cold / ff_hot), so VDDL rises at 10 us and PD is high from
 * 14 to 41 us.
-* The run ends 21 us after the release, one microsecond past the wake-up limit.
+* The run ends 4 us after VLOAD is on again, and at the latest 21 us after the
+* release, one microsecond past the wake-up limit.
 .param gain=15 amplitude=2.5
 
 * COIL, Q = 20 AT 13.56 MHZ
@@ -36,23 +37,41 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD)
 
-* PROGRESS
+* PROGRESS AND END
 * The run halts at every simulated microsecond and prints how far it has come,
 * which make chip shows while the run goes on.
 * A whole count of microseconds ends the loop, since a resume after the last
 * point would start the run again.
+* After the release VLOAD's figures are taken once it has been on for 4 us,
+* so the run ends there, or at 62 us if VLOAD is not on by then.
 let reached_us = 1
+let on_us = 0
 let next = reached_us*1e-6
 stop when time > $&next
 run
 while reached_us < 62
   echo simulated to $&reached_us us of 62 us
+  if reached_us > 41
+    let last = length(time) - 1
+    if on_us = 0
+      if v(VLOAD)[last] > 0.9*v(VSTORE)[last]
+        let on_us = reached_us
+      end
+    end
+  end
+  if on_us > 0
+    if reached_us >= on_us + 4
+      break
+    end
+  end
   delete all
   let reached_us = reached_us + 1
   let next = reached_us*1e-6
   stop when time > $&next
   resume
 end
+let tend = time[length(time) - 1]
+let tlast = tend - 2u
 
 * FIGURES
 let pg_mid = v(PG) - 0.5*v(VSTORE)
@@ -65,9 +84,9 @@ meas tran pg_sleep_min_v min v(PG) from=15u to=40u
 meas tran vrail_off find v(VSTORE) at=18u
 meas tran vrail_back find v(VSTORE) at=38u
 meas tran ton when on_mid=0 rise=1 from=41u
-meas tran vload_v find v(VLOAD) at=62u
+meas tran vload_v find v(VLOAD) at=$&tend
 let vd = v(RF_P) - v(RF_N)
-meas tran vin_end_v max vd from=60u to=62u
+meas tran vin_end_v max vd from=$&tlast to=$&tend
 wrdata chip.dat v(VSTORE) v(VLOAD) v(PG) v(PD)
 let tpg_us = tpg*1e6
 let wake_us = (ton - 41u)*1e6

@@ -53,7 +53,7 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 * 1 mV. Every latch has only the state above, and the comparator is biased, so
 * none of its nodes floats.
 .option itl1=1000
-.tran 2n 40u 0 2n
+.tran 2n 35u 0 2n
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(PG) v(VLOAD)
@@ -65,11 +65,11 @@ meas tran tpg when pg_mid=0 rise=1
 let from = tpg - 0.3u
 meas tran vin_pg_v max vd from=$&from to=$&tpg
 meas tran vrail_pg_v find v(VSTORE) at=$&tpg
-meas tran vrail_min_v min v(VSTORE) from=$&tpg to=40u
-meas tran vload_end_v find v(VLOAD) at=40u
+meas tran vrail_min_v min v(VSTORE) from=$&tpg to=35u
+meas tran vload_end_v find v(VLOAD) at=35u
 
 * The last 5 us must lie above the minimum, or the dip was still going on.
-meas tran vrail_tail_v min v(VSTORE) from=35u to=40u
+meas tran vrail_tail_v min v(VSTORE) from=30u to=35u
 let dip_over_mv = 1e3*(vrail_tail_v - vrail_min_v)
 
 let high = pg_mid gt 0

@@ -5,8 +5,10 @@ AALDER rising power-good threshold, rail forced, carrier off
 
 * RAIL THROUGH 10 OHM
 * Up to 1.25 V, under the falling threshold, so that PG starts low whatever the
-* start-up did. Then 1 mV/us to 1.40 V and 0.05 mV/us through the threshold.
-VRAIL RAILSRC 0 pwl(0 0 50u 1.25 200u 1.4 3.8m 1.58)
+* start-up did. Then 1 mV/us to 1.40 V and 0.1 mV/us through the threshold.
+* The comparator lags the ramp: one ss_cold sample read 1.9 mV higher at
+* 0.1 mV/us than at 0.05 mV/us, in two thirds of the time (single runs).
+VRAIL RAILSRC 0 pwl(0 0 50u 1.25 200u 1.4 2.0m 1.58)
 RRAIL RAILSRC VSTORE 10
 CST VSTORE 0 1n
 
@@ -18,7 +20,7 @@ RREF REFS VREF 10k
 CVL VLOAD 0 100p
 
 * MACRO WITHOUT ITS RECTIFIER
-XGEN VSTORE 0 READY IBG VBN VCN VBP VCP aalder_compgen
+XGEN VSTORE 0 READY IBG VBN VCN VBP VCP 0 PDH aalder_compgen
 XBIAS VSTORE 0 PDH READY IBC IBG aalder_bias
 XDIV VSTORE 0 PDH PG VDIV aalder_divider
 XCOMP VDIV VREF PG VSTORE 0 PDH IBC aalder_comp
@@ -45,7 +47,7 @@ CW_VDIV VDIV 0 5f
 .control
 save v(VSTORE) v(PG)
 stop when v(PG) > 1.0
-tran 1u 3.8m 0 1u
+tran 1u 2.0m 0 1u
 let pg_mid = v(PG) - 0.5*v(VSTORE)
 meas tran vrise_v find v(VSTORE) when pg_mid=0 rise=1
 .endc

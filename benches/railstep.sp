@@ -19,7 +19,7 @@ RREF REFS VREF 10k
 CVL VLOAD 0 100p
 
 * MACRO WITHOUT ITS BRIDGES
-XGEN VSTORE 0 READY IBG VBN VCN VBP VCP aalder_compgen
+XGEN VSTORE 0 READY IBG VBN VCN VBP VCP 0 PDH aalder_compgen
 XBIAS VSTORE 0 PDH READY IBC IBG aalder_bias
 XDIV VSTORE 0 PDH PG VDIV aalder_divider
 XCOMP VDIV VREF PG VSTORE 0 PDH IBC aalder_comp

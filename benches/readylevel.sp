@@ -17,7 +17,7 @@ RPDH PDH 0 1k
 
 XMLOAD IBCL IBCL VSTORE VSTORE sg13_hv_pmos w=8u l=4u $ as XMBIAS of aalder_comp
 VIBC IBCL IBC 0
-XGEN VSTORE 0 READY IBG VBN VCN VBP VCP aalder_compgen
+XGEN VSTORE 0 READY IBG VBN VCN VBP VCP 0 PDH aalder_compgen
 XBIAS VSTORE 0 PDH READY IBC IBG aalder_bias
 * Wire loads as in aalder_top, and the load switch's two gates on READY
 CW_VBN VBN 0 30f

@@ -29,7 +29,7 @@ RPDH PDH 0 1k
 XMLOAD IBC IBC VSTORE VSTORE sg13_hv_pmos w=8u l=4u $ as XMBIAS of aalder_comp
 
 XRECT RF_P RF_N VSTORE 0 VBN VCN VBP VCP aalder_rect
-XGEN VSTORE 0 READY IBG VBN VCN VBP VCP aalder_compgen
+XGEN VSTORE 0 READY IBG VBN VCN VBP VCP RF_P PDH aalder_compgen
 XBIAS VSTORE 0 PDH READY IBC IBG aalder_bias
 CW_VBN VBN 0 30f
 CW_VCN VCN 0 60f

@@ -1,4 +1,4 @@
-.subckt aalder_compgen VSTORE VSS READY IBG VBN VCN VBP VCP
+.subckt aalder_compgen VSTORE VSS READY IBG VBN VCN VBP VCP RF PDH
 
 * ENABLE
 XMRI1 READYB READY VSS VSS sg13_hv_nmos w=0.5u l=0.45u       $ static gate, leakage only
@@ -52,6 +52,21 @@ XMBP2 VCP BPG BP1 VSS sg13_hv_nmos w=2u l=0.45u               $ switch, small dr
 * PULLS WHILE DISABLED
 XMPL1 VBN READYB VSS VSS sg13_hv_nmos w=1u l=0.45u            $ pulls against nothing but leakage
 XMPL2 VCN READYB VSS VSS sg13_hv_nmos w=1u l=0.45u            $ pulls against the 150 nA mirror
-XMPL3 VBP READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u        $ pulls against nothing but leakage
-XMPL4 VCP READY VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u        $ pulls against the 150 nA sink
+* The PMOS taps are held at VSTORE while the bias starts, and left to the
+* sleep pump below while PDH is high.
+XMPL3 VBP READY NPL3 VSTORE sg13_hv_pmos w=1u l=0.4u         $ pulls against nothing but leakage
+XMPL3S NPL3 PDH VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u       $ opens the pull asleep
+XMPL4 VCP READY NPL4 VSTORE sg13_hv_pmos w=1u l=0.4u         $ pulls against the 150 nA sink
+XMPL4S NPL4 PDH VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u       $ opens the pull asleep
+
+* SLEEP PUMP, PMOS SIDE
+* Asleep at full field, taps at VSTORE put the PMOS floating gates 0.25 of the
+* swing above the rail, 3.8 V from drain to gate. The carrier pumps charge out
+* of VCP into the rail, and the replica XMRP, which returns it, holds VBP near
+* its awake level. The pump starts once the swing passes the two diodes and
+* the tap's offset from the rail; awake it adds to XMNP's sink.
+* No carrier, no current.
+XCPU RF XPU cap_cmim w=5u l=5u                                $ 38 fF: about 0.7 uA at 3.3 V peak, against about 4 fF on XPU
+XMPU1 VSTORE VSTORE XPU VSTORE sg13_hv_pmos w=1u l=0.4u      $ diode, XPU into the rail on the rising swing
+XMPU2 XPU XPU VCP VSTORE sg13_hv_pmos w=1u l=0.4u            $ diode, VCP into XPU on the falling swing
 .ends

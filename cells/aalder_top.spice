@@ -12,7 +12,7 @@
 * RECTIFIER
 XRECT RF_P RF_N VSTORE VSS VBN VCN VBP VCP aalder_rect
 XCOLD RF_P RF_N VSTORE VSS aalder_coldstart
-XGEN VSTORE VSS READY IBG VBN VCN VBP VCP aalder_compgen
+XGEN VSTORE VSS READY IBG VBN VCN VBP VCP RF_P PDH aalder_compgen
 
 * BIAS AND POWER-GOOD
 XBIAS VSTORE VSS PDH READY IBC IBG aalder_bias
