@@ -24,13 +24,21 @@ LEGS = {1: "rf_p", 2: "rf_n"}
 # its rail high on purpose, since it takes the rail as it comes.
 CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.754, 0.891), "ss_cold": (12.22, 0.909), "ff_hot": (12.51, 0.886)}},
          "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (7.023, 0.807), "ss_cold": (6.85, 0.840), "ff_hot": (6.98, 0.781)}},
-         "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (12.91, 0.95), "ss_cold": (13.11, 0.95), "ff_hot": (12.78, 0.95)},
+         "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (13.08, 0.95), "ss_cold": (13.30, 0.95), "ff_hot": (13.10, 0.95)},
                     "unsettled": True}}
 CARRIER_HZ = 13.56e6
 RUN = {"thold": 1e-9, "tramp": 0.0}
-# Awake the sleep pump's node and the PMOS pulls' inner nodes sit at the
-# rail; without them the operating point of a restart near 2.75 V failed.
-AWAKE = [".nodeset v(xdut.PDH)=0 v(xdut.READY)={vst} v(xdut.xgen.npl3)={vst} v(xdut.xgen.npl4)={vst} v(xdut.xgen.xpu)={vst}"]
+# Awake PG, VLOAD, the pump switch's gate and the PMOS pulls' inner nodes sit
+# at the rail. The sleep pump's two nodes have only leakage to define them,
+# which a long rest leaves near the rail; the operating point holds them there
+# (.ic). With these and more Newton iterations the search's first run and the
+# entry run, restarts near 2.75 to 2.85 V, found an operating point at tt and
+# ss_cold, three of the four by their DC solution and tt's entry by ngspice's
+# transient op, where a nodeset on the pump's nodes had left some with none.
+AWAKE = [".option itl1=1000",
+         ".nodeset v(xdut.PDH)=0 v(xdut.READY)={vst} v(pg)={vst} v(vload)={vst} v(xdut.xgen.npl3)={vst} v(xdut.xgen.npl4)={vst}"
+         " v(xdut.xgen.pdhb)={vst}",
+         ".ic v(xdut.xgen.xpu)={vst} v(xdut.xgen.npu)={vst}"]
 # The asleep start settles with the carrier off for this long: the floating
 # gates follow their taps through R_Q with 5 to 20 us over corners.
 SETTLE_S = 150e-6

@@ -72,6 +72,8 @@ while reached_us < 62
 end
 let tend = time[length(time) - 1]
 let tlast = tend - 2u
+* measure's at= must lie inside the run, which its last point may not
+let tread = tend - 10n
 
 * FIGURES
 let pg_mid = v(PG) - 0.5*v(VSTORE)
@@ -84,7 +86,7 @@ meas tran pg_sleep_min_v min v(PG) from=15u to=40u
 meas tran vrail_off find v(VSTORE) at=18u
 meas tran vrail_back find v(VSTORE) at=38u
 meas tran ton when on_mid=0 rise=1 from=41u
-meas tran vload_v find v(VLOAD) at=$&tend
+meas tran vload_v find v(VLOAD) at=$&tread
 let vd = v(RF_P) - v(RF_N)
 meas tran vin_end_v max vd from=$&tlast to=$&tend
 wrdata chip.dat v(VSTORE) v(VLOAD) v(PG) v(PD)

@@ -1,16 +1,17 @@
 AALDER cold start from an empty rail
 .include ../cells/aalder_top.spice
 
-* The EMF ramps so that the tank goes from 1.55 V peak at 3 V/ms. The gain of
+* The EMF ramps so that the tank goes from 1.60 V peak at 3 V/ms. The gain of
 * 14.05 from EMF to pins was read from this bench at tt. The amplitude is
 * measured at the pins, so the gain only sets the start and the rate. The
 * figure is the amplitude when PG rises, which a ramp can only put above the
-* least amplitude that charges the rail to power-good. From 1.5 V at 2 V/ms
-* it read 1.635 / 1.650 V at tt / ff_hot after 69 / 86 us of carrier (the
-* clean-clone run before the sleep pump), from 1.55 V at 3 V/ms 1.646 /
-* 1.659 V after 38 / 51 us (single runs with the pump; schematic blocks,
-* core extracted), at little more than half the CPU time.
-.param gain=14.05 start=1.55 rate=3e3
+* least amplitude that charges the rail to power-good, so a later start can
+* only read high. From 1.5 V at 2 V/ms it read 1.635 / 1.650 V at tt / ff_hot
+* after 69 / 86 us of carrier (the clean-clone run before the sleep pump); from
+* 1.55 V at 3 V/ms 1.646 / 1.659 V after 38 / 51 us, and from 1.60 V 1.654 /
+* 1.658 V after 31 / 26 us, 1.660 V at ss_cold (single runs; schematic
+* blocks, core extracted).
+.param gain=14.05 start=1.60 rate=3e3
 
 * COIL, Q = 20 AT 13.56 MHZ
 BEMF EA RFN_C v = (start + rate*time)/gain * sin(2*pi*13.56e6*time)

@@ -44,6 +44,10 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 + v(xdut.READY)={vpre} v(PG)=0 v(xdut.xcomp.SECOND)={vpre} v(xdut.xcomp.DEAD)=0
 + v(xdut.xcomp.TAIL)={vpre-0.2} v(xdut.xcomp.MIRROR)=0.7 v(xdut.xcomp.FIRST)=0
 + v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)={vpre} v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)={vpre} v(VLOAD)=0
++ v(xdut.xgen.PDHB)={vpre}
+* The sleep pump's two nodes have only leakage to define them, which a long
+* rest leaves near the rail: the operating point holds them there.
+.ic v(xdut.xgen.XPU)={vpre} v(xdut.xgen.NPU)={vpre}
 
 * OPERATING POINT
 * Newton needs more than the default 100 iterations on this circuit. At ss_cold

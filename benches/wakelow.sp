@@ -37,6 +37,10 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 + v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)={vlow} v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)={vlow} v(VLOAD)=0
 + v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)={vlow} v(xdut.IBC)={vlow}
 + v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)={vlow} v(xdut.VCP)={vlow}
++ v(xdut.xgen.PDHB)=0
+* The sleep pump's two nodes have only leakage to define them, which a long
+* rest leaves near the rail: the operating point holds them there.
+.ic v(xdut.xgen.XPU)={vlow} v(xdut.xgen.NPU)={vlow}
 
 * OPERATING POINT
 * Newton needs more than the default 100 iterations on this circuit, and the

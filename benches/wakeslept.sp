@@ -44,6 +44,10 @@ SPRE PRE VSTORE PREC 0 SWPRE
 + v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)=1.6 v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)=1.6 v(VLOAD)=0
 + v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)=1.6 v(xdut.IBC)=1.6
 + v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)=1.6 v(xdut.VCP)=1.6
++ v(xdut.xgen.PDHB)=0
+* The sleep pump's two nodes have only leakage to define them, which a long
+* rest leaves near the rail: the operating point holds them there.
+.ic v(xdut.xgen.XPU)=1.6 v(xdut.xgen.NPU)=1.6
 
 * OPERATING POINT
 * Newton needs more than the default 100 iterations on this circuit, and the

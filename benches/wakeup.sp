@@ -37,6 +37,10 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 + v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)={vrail} v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)={vrail} v(VLOAD)=0
 + v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)={vrail} v(xdut.IBC)={vrail}
 + v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)={vrail} v(xdut.VCP)={vrail}
++ v(xdut.xgen.PDHB)=0
+* The sleep pump's two nodes have only leakage to define them, which a long
+* rest leaves near the rail: the operating point holds them there.
+.ic v(xdut.xgen.XPU)={vrail} v(xdut.xgen.NPU)={vrail}
 
 * OPERATING POINT
 * Newton needs more than the default 100 iterations on this circuit, and the

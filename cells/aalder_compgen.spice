@@ -61,12 +61,15 @@ XMPL4S NPL4 PDH VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u       $ opens the pull as
 
 * SLEEP PUMP, PMOS SIDE
 * Asleep at full field, taps at VSTORE put the PMOS floating gates 0.25 of the
-* swing above the rail, 3.8 V from drain to gate. The carrier pumps charge out
-* of VCP into the rail, and the replica XMRP, which returns it, holds VBP near
-* its awake level. The pump starts once the swing passes the two diodes and
-* the tap's offset from the rail; awake it adds to XMNP's sink.
-* No carrier, no current.
+* swing above the rail, 3.8 V from drain to gate. While PDH is high the carrier
+* pumps charge out of VCP into the rail, and the replica XMRP, which returns
+* it, holds VBP near its awake level. The pump starts once the swing passes
+* the two diodes and the tap's offset from the rail. Awake the switch is open
+* and the taps are the replicas' alone. No carrier, no current.
+XMPI1 PDHB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u          $ static gate, leakage only
+XMPI2 PDHB PDH VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u      $ static gate, leakage only
 XCPU RF XPU cap_cmim w=5u l=5u                                $ 38 fF: about 0.7 uA at 3.3 V peak, against about 4 fF on XPU
 XMPU1 VSTORE VSTORE XPU VSTORE sg13_hv_pmos w=1u l=0.4u      $ diode, XPU into the rail on the rising swing
-XMPU2 XPU XPU VCP VSTORE sg13_hv_pmos w=1u l=0.4u            $ diode, VCP into XPU on the falling swing
+XMPU2 XPU XPU NPU VSTORE sg13_hv_pmos w=1u l=0.4u            $ diode, NPU into XPU on the falling swing
+XMPUS NPU PDHB VCP VSTORE sg13_hv_pmos w=1u l=0.4u           $ switch, on asleep with its gate at VSS
 .ends

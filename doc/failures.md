@@ -158,3 +158,14 @@ Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --co
 - Holding FIRST at VSS for that delay instead of tying it to MIRROR kept PG low at 1.45 V, but FIRST then had to rise from VSS on 20 mV of overdrive, and wake-up at ss_cold took 14.1 us, with 15 of 20 mismatch samples of wakelow not waking within 22 us.
 - Moving the falling threshold from 1.30 to about 1.25 V (the hysteresis switch at the fourth unit) put the tap-one-unit-low fault's falling threshold near 1.40 V, on the edge of pg_falling's window, so that fault is now caught by pg_threshold, where it puts the rising threshold near 1.67 V.
 - biasstart stopped with 'timestep too small' at tt as PG flipped on its rail ramp, the stall of the power-good flip noted above, which came back with the stronger hysteresis step of the fourth unit. With its step held to 20 ns instead of 50 ns it passes at every corner; 10, 20 and 30 ns all passed at tt.
+
+## The sleep pump on the PMOS taps
+Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --corner C`) with the core extracted, unless a line says otherwise.
+
+- Asleep at the field that gives 3.0 V peak awake, the PMOS taps held at VSTORE let each PMOS floating gate ride 0.25 of the swing above the rail, 3.83 / 3.83 / 3.78 V from drain to gate in the clean-clone run before this change. The generator now has a charge pump from RF_P (38 fF of cap_cmim and two PMOS diodes) that moves charge out of VCP into the rail while PDH is high, and the PMOS replica returns it, so VBP stays near its awake level asleep. With it the PD entry and asleep cases read 3.14 / 3.15 / 3.30 V in single runs of the first, switch-free pump.
+- A first cut with a PMOS switch in series with the pump, opened by READY, left ngspice with no operating point: the nodes between the switch and the diodes have only leakage to define them.
+- The PMOS pulls that held VBP and VCP at VSTORE whenever READY was low held them against the pump asleep. Taken out, the macro's operating point failed and the taps' start changed. They now sit in series with PMOS devices that PDH opens, so they act only while the bias starts awake.
+- The switch-free pump added up to about 0.7 uA to XMNP's 150 nA sink awake, so the PMOS taps moved with the carrier's amplitude: the model's carrier search at ff_hot found no steady run in 8 (the rail drifted 14.6 mV across the window at every EMF, full local sign-off run), and vce's search took more runs. A PMOS switch that PDH's inverse closes (XMPUS) now keeps the pump off awake; the model's search at ff_hot then settled in its first run (model 3.48 %).
+- With that switch the carrier runs, iq and the stress entry run found no operating point, or only by the transient fallback, where a nodeset on the pump's two nodes was tried. Holding them at the rail in the operating point (.ic), where a long rest leaves them through leakage, gives the DC solution. In iq this also removed the transient fallback listed before: the figure is 6.30 uA at tt, 2.41 uA of it in the bridge, as before the wake-up changes, against 7.46 uA from the fallback's start.
+- The chip run now ends 4 us after VLOAD is on again. In the full local sign-off run it gave no value at ss_cold and ff_hot: its measure of VLOAD at the run's last point lay outside the run by rounding. It is now taken 10 ns earlier.
+- A looser reltol of 1e-3, as the stress runs use, was tried on the other benches for CI time. Where the carrier runs it moved the figures (coldstart's PG at 18.1 us instead of 38.8 us at tt, wakeslept's rail asleep 1.94 V instead of 1.74 V), and one of 15 pgth samples at ss_cold found no rise at all; the benches keep 1e-4.
