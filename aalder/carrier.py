@@ -23,7 +23,7 @@ LEGS = {1: "rf_p", 2: "rf_n"}
 # and a corner not listed starts from the typical one. The stress case starts
 # its rail high on purpose, since it takes the rail as it comes.
 CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.754, 0.891), "ss_cold": (12.22, 0.909), "ff_hot": (12.51, 0.886)}},
-         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (7.023, 0.807), "ss_cold": (6.85, 0.840), "ff_hot": (6.98, 0.781)}},
+         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (6.913, 0.82), "ss_cold": (6.85, 0.840), "ff_hot": (6.908, 0.79)}},
          "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (13.08, 0.95), "ss_cold": (13.30, 0.95), "ff_hot": (13.10, 0.95)},
                     "unsettled": True}}
 CARRIER_HZ = 13.56e6
@@ -44,6 +44,12 @@ AWAKE = [".option itl1=1000",
 SETTLE_S = 150e-6
 STORE_F = 1e-9
 CYCLES = 20
+# Newton's way to the operating point of the whole macro hangs on small
+# changes of its start: in the clean-clone run the stress search at ff_hot
+# found none with 1000 iterations, and did with the default 100, or with more
+# gmin steps. The same DC solution is sought by each.
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
+OP_RETRIES = ((), (".option itl1=100",), (".option gminsteps=50",))
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open|not available or has zero length", re.M)
 CARRIER_DECK = ROOT / "benches" / "carrier.sp"
 STRESS_DECK = ROOT / "benches" / "stress.sp"
@@ -111,17 +117,28 @@ def leg_sums(legs):
 
 
 def deck(setting, params, tag, control, extra=(), bench=CARRIER_DECK):
-    """Write carrier_TAG.sp around a bench deck (benches/carrier.sp unless given), run it, and return the log text."""
+    """Write carrier_TAG.sp around a bench deck (benches/carrier.sp unless given), run it, and return the log text.
+
+    Where ngspice finds no operating point, the run is repeated with each line
+    of OP_RETRIES added in turn, and the retry that served is printed. A run
+    that no retry serves fails.
+    """
     folder = Path(setting["dir"])
-    lines = [f"* carrier run {tag}", f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"', f'.include "{TOP}"',
-             ".param " + " ".join(f"{name}={value:.6g}" for name, value in (RUN | params).items()),
-             f'.include "{bench}"', *extra, ".control", *control, ".endc", ".end"]
-    (folder / f"carrier_{tag}.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", f"carrier_{tag}.sp"], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"carrier_{tag}.log").write_text(text)
+    for attempt, retry in enumerate(OP_RETRIES):
+        lines = [f"* carrier run {tag}", f'.include "{setting["header"]}"', f'.include "{setting["netlist"]}"', f'.include "{TOP}"',
+                 ".param " + " ".join(f"{name}={value:.6g}" for name, value in (RUN | params).items()),
+                 f'.include "{bench}"', *extra, *retry, ".control", *control, ".endc", ".end"]
+        (folder / f"carrier_{tag}.sp").write_text("\n".join(lines) + "\n")
+        done = subprocess.run(["ngspice", "-b", f"carrier_{tag}.sp"], cwd=folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        (folder / f"carrier_{tag}.log").write_text(text)
+        if not OP_FAILED.search(text):
+            break
+        (folder / f"carrier_{tag}_op{attempt}.log").write_text(text)
     if done.returncode != 0 or ERRORS.search(text):
         raise BenchError(f"ngspice failed in run {tag}; see carrier_{tag}.log")
+    if attempt:
+        print(f"* run {tag}: no operating point until {' '.join(retry)} was added (carrier_{tag}_op*.log)")
     return text
 
 

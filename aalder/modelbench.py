@@ -10,7 +10,7 @@ from . import carrier, efficiency, fingers, model, netlist
 
 ROOT = carrier.ROOT
 PERIOD = 1 / carrier.CARRIER_HZ
-CHARGED = {"amplitude": 2.0, "iload": 0.0, "guess": {"tt": (14.04, 0.933), "ss_cold": (13.48, 0.921), "ff_hot": (13.70, 0.920)}}
+CHARGED = {"amplitude": 2.0, "iload": 0.0, "guess": {"tt": (13.89, 0.93), "ss_cold": (13.48, 0.921), "ff_hot": (13.70, 0.920)}}
 COLD = {"rf_p": "v(RF_P)", "rf_n": "v(RF_N)", "vstore": "v(VSTORE)", "pg": "v(PG)", "ready": "v(xdut.READY)",
         "fgn": "v(xdut.xrect.fgn1)", "fgp": "v(xdut.xrect.fgp1)", "vbn": "v(xdut.VBN)", "vbp": "v(xdut.VBP)"}
 BRIDGE = {"rf_p": "v(RF_P)", "rf_n": "v(RF_N)", "i_p": "i(VIP)", "i_n": "i(VIN)", "vstore": "v(VSTORE)", "i_out": "i(VOUT)",

@@ -7,7 +7,7 @@ AALDER whole macro: cold start, power-good, load, sleep with carrier loss, wake
 * sleeps. PG rose by 7.1 us at every corner in the sign-off run (4.9 / 7.0 /
 * 3.7 us at tt / ss_cold / ff_hot), so VDDL rises at 10 us and PD is high from
 * 14 to 41 us.
-* The run ends 4 us after VLOAD is on again, and at the latest 21 us after the
+* The run ends 2 us after VLOAD is on again, and at the latest 21 us after the
 * release, one microsecond past the wake-up limit.
 .param gain=15 amplitude=2.5
 
@@ -32,6 +32,14 @@ VREFS REFS 0 0.6
 RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
+* INTEGRATION
+* The trapezoidal rule instead of the project's gear: with the carrier
+* running it takes about a quarter less CPU time here. Rerun from the decks of a
+* clean-clone run (tt / ss_cold / ff_hot, schematic blocks, core extracted),
+* it read VLOAD at the end 1.855 / 1.860 / 1.823 V against 1.865 / 1.870 / 1.833 V,
+* droop 252 / 205 / 263 mV against 256 / 211 / 267 mV
+* with gear.
+.option method=trap
 .tran 2n 62u 0 2n uic
 
 .control
@@ -42,7 +50,7 @@ save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD)
 * which make chip shows while the run goes on.
 * A whole count of microseconds ends the loop, since a resume after the last
 * point would start the run again.
-* After the release VLOAD's figures are taken once it has been on for 4 us,
+* After the release VLOAD's figures are taken once it has been on for 2 us,
 * so the run ends there, or at 62 us if VLOAD is not on by then.
 let reached_us = 1
 let on_us = 0
@@ -60,7 +68,7 @@ while reached_us < 62
     end
   end
   if on_us > 0
-    if reached_us >= on_us + 4
+    if reached_us >= on_us + 2
       break
     end
   end

@@ -57,6 +57,13 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 * 1 mV. Every latch has only the state above, and the comparator is biased, so
 * none of its nodes floats.
 .option itl1=1000
+* INTEGRATION
+* The trapezoidal rule instead of the project's gear: with the carrier
+* running it takes about a quarter less CPU time here. Rerun from the decks of a
+* clean-clone run (tt / ss_cold / ff_hot, schematic blocks, core extracted),
+* it read the lowest rail 1.351 / 1.387 / 1.332 V against 1.357 / 1.395 / 1.333 V
+* with gear.
+.option method=trap
 .tran 2n 35u 0 2n
 
 .control

@@ -56,6 +56,14 @@ SPRE PRE VSTORE PREC 0 SWPRE
 * a long sleep leaves it. PD holds every latch, and the comparator's tail is held
 * at VSS, so that solution is unique.
 .option itl1=1000
+* INTEGRATION
+* The trapezoidal rule instead of the project's gear: with the carrier
+* running it takes about a quarter less CPU time here. Rerun from the decks of a
+* clean-clone run (tt / ss_cold / ff_hot, schematic blocks, core extracted),
+* it read wake-up 6.51 / 12.30 / 3.26 us against 6.45 / 12.21 / 3.25 us, the rail
+* at the release 1.718 / 1.622 / 1.795 V against 1.740 / 1.635 / 1.808 V
+* with gear.
+.option method=trap
 .tran 2n 36u 0 2n
 
 * STOP PROBE
