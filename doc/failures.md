@@ -169,3 +169,5 @@ Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --co
 - With that switch the carrier runs, iq and the stress entry run found no operating point, or only by the transient fallback, where a nodeset on the pump's two nodes was tried. Holding them at the rail in the operating point (.ic), where a long rest leaves them through leakage, gives the DC solution. In iq this also removed the transient fallback listed before: the figure is 6.30 uA at tt, 2.41 uA of it in the bridge, as before the wake-up changes, against 7.46 uA from the fallback's start.
 - The chip run now ends 4 us after VLOAD is on again. In the full local sign-off run it gave no value at ss_cold and ff_hot: its measure of VLOAD at the run's last point lay outside the run by rounding. It is now taken 10 ns earlier.
 - A looser reltol of 1e-3, as the stress runs use, was tried on the other benches for CI time. Where the carrier runs it moved the figures (coldstart's PG at 18.1 us instead of 38.8 us at tt, wakeslept's rail asleep 1.94 V instead of 1.74 V), and one of 15 pgth samples at ss_cold found no rise at all; the benches keep 1e-4.
+- The clean-clone run after the pump's switch took 133.8 CPU-minutes, and its stress search at ff_hot found no operating point with 1000 Newton iterations and PG and VLOAD set at the rail, though the same deck found it with the default 100, without those two nodesets, or with more gmin steps. The carrier runs now repeat a run that finds no operating point with each of those in turn, and print the retry that served.
+- For CI time the whole-macro decks with the carrier running (chip, coldstart, pgload, wakeslept) take the trapezoidal rule instead of gear. Rerun from the decks of that clean-clone run, their figures moved by at most 1.3 % (wakeslept's rail at the release) and the runs took about a quarter less CPU time side by side (coldstart at tt 113 against 151 s, pgload 150 against 203 s). The stress runs gained nothing from it at their reltol of 1e-3 (405 against 413 s at tt), and the carrier searches 10 to 19 %, not taken, as it would move vce, pce and the model's fit.
