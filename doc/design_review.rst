@@ -88,9 +88,12 @@ First review
      - The ramp term of the threshold budget was ten times too small.
      - Eats the margin of pg_threshold.
      - The pgth ramp is 1 mV/us to 1.40 V and 0.05 mV/us through the
-       threshold; the input pair runs in weak inversion.
+       threshold (0.1 mV/us since the clean-clone run named in the README:
+       one ss_cold sample read 1.9 mV higher at 0.1 than at 0.05 mV/us, in
+       two thirds of the time); the input pair runs in weak inversion.
      - The pg_threshold row, 20 samples at each corner: 1.498 to 1.512 V in
-       the sign-off run, against 1.44 to 1.56 V.
+       the sign-off run, against 1.44 to 1.56 V; 1.497 to 1.509 V at
+       0.1 mV/us in the clean-clone run named in the README.
    * - DR-7
      - At 3.0 V peak, ff, 105 C, a weight of 0.4 drives a floating gate to
        -0.34 V against a 3.3 V drain.
@@ -124,7 +127,11 @@ First review
      - Shortens the hold-up time.
      - R_Q returns the gates to their taps within about 30 us.
      - chip stops the carrier for 20 us during PD and prints the droop: 4.0
-       / 3.8 / 104 mV in the sign-off run.
+       / 3.8 / 104 mV in the sign-off run. Since the sleep pump (RV-10) keeps
+       the PMOS taps compensated asleep, the droop is 252 / 205 / 263 mV in
+       the clean-clone run named in the README: most of it leaves in the
+       first 1.5 us of the tank's ring-down, faster than R_Q acts, as it
+       does awake. Open in signoff/pending (carrier_loss_droop).
 
 Second reading
 --------------
@@ -362,8 +369,14 @@ signoff/pending.
        are held at VSS while PDH is high. The datasheet has absolute maximum
        ratings.
      - Row device_stress, clean-clone run: onset 2.82 / 2.87 / 2.76 V, settled hold 3.00 / 2.98 / 2.98 V, 6 us after PD entry 3.70 / 3.51 / 3.44 V, asleep 3.83 / 3.83 / 3.78 V (tt / ss_cold / ff_hot), against 3.6 V. PD entry
-       had put 3.71 V on XMN20 of the bias at tt before the stack fix. The
-       asleep case is open at every corner (signoff/pending: device_stress).
+       had put 3.71 V on XMN20 of the bias at tt before the stack fix.
+       A sleep pump in the generator (38 fF from RF_P and two PMOS diodes,
+       switched on by PDH) now draws VCP below the rail asleep, so VBP
+       stays near its awake level. In the clean-clone run named in the
+       README: onset 2.83 / 2.87 / 2.76 V, hold 3.17 / 2.94 / 3.16 V, 6 us
+       after PD entry 3.12 / 3.16 / 3.17 V, asleep 2.99 / 3.07 / 3.08 V;
+       row device_stress 3.167 / 3.163 / 3.167 V, met at every corner. Its
+       cost is a larger droop on a carrier loss asleep (DR-10).
    * - RV-11
      - No loop has a loop-gain run or a step response.
      - Stability not shown.
@@ -413,7 +426,7 @@ signoff/pending.
        has one state (tail and VDIV held). pgload's deck says why its
        fallback is harmless: every latch has one state there, and its
        optran runs 1 ms.
-     - In the clean-clone run signoff noted the transient fallback only for pgload, whose deck gives the reason, and for iq, which takes its currents from a transient after 50 us but whose deck does not yet say so (open in signoff/pending).
+     - In the clean-clone run named in the README signoff noted the transient fallback only for pgload, whose deck gives the reason. iq now holds the sleep pump's two nodes at the rail in its operating point and finds its DC solution: 6.30 uA at tt, 2.41 uA of it in the bridge, against 7.45 uA from the fallback's start in the run before.
    * - DR-11
      - Some blocks' rows would not see their drawing.
      - Layout unjudged.
@@ -441,8 +454,9 @@ signoff/pending.
      - A device past its rating.
      - The stress bench's entry and asleep cases at the awake 3.0 V peak
        field.
-     - See RV-10: 6 us after entry the figure already passes 3.6 V at tt,
-       and asleep at every corner (signoff/pending: device_stress).
+     - See RV-10: with the sleep pump, PD entry and the asleep case stay
+       at or under 3.17 V at every corner (clean-clone run named in the
+       README).
 
 
 Crossings

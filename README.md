@@ -16,43 +16,43 @@ The rectifier core (aalder_rect: pass devices, control capacitors and R_Q) is dr
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` (`make chip`, then `make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at the commit that precedes the documents' last update; it took 25 min on eight cores and 139 CPU-minutes, and a rerun of the same code with only the documents changed took 26 min and 147 CPU-minutes with the same figures, over the 120 that CI allows (open in signoff/pending). The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples, or the sigma of those samples where the row is held to a sigma. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending; pg_load_margin, bias_ready_level and bias_release_overshoot are marked out of reach in signoff/aalder.toml with their attempts in doc/attempts, and device_stress, a row of the specification, is open: asleep at the largest field a PMOS pass device sees about 3.8 V. The macro's configuration therefore ends SIGNOFF OPEN, not signed off. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS. Of the four planted faults in tests/faults, three fail their rows in that run (two in circuits, one in the layout); the fourth, a divider tap one unit low, no longer leaves pg_falling's window and is listed as a miss in signoff/pending.
+The figures come from one clean-clone run of `.ci/run` (`make chip`, then `make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at the commit that precedes the documents' last update; it took 21 min 20 s on eight cores and 118.9 CPU-minutes, within the 120 that CI allows. The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples, or the sigma of those samples where the row is held to a sigma. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending; pg_load_margin, bias_ready_level and bias_release_overshoot are marked out of reach in signoff/aalder.toml with their attempts in doc/attempts. The macro's configuration therefore ends SIGNOFF OPEN, not signed off. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS. Of the four planted faults in tests/faults, three fail their rows in that run (two in circuits, one in the layout); the fourth, a divider tap one unit low, no longer leaves pg_falling's window and is listed as a miss in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vce | min 65 % | 89.07 | 91.03 | 88.51 | vce |
+| vce | min 65 % | 89.07 | 91.03 | 88.52 | vce |
 | vce_stretch (stretch) | min 80 % | 89.07 | - | - | vce |
-| pce | min 55 % | 79.73 | 78.96 | 77.48 | pce |
-| cold_start | max 2 V | 1.635 | 1.633 | 1.65 | coldstart |
-| pg_threshold | min 1.44, max 1.56 V | 1.496 to 1.509 (20 samples) | 1.497 to 1.51 (20 samples) | 1.495 to 1.508 (20 samples) | pgth |
-| pd_current | max 1 uA | - | - | 0.1658 | pdcurrent |
+| pce | min 55 % | 79.1 | 78.82 | 77.42 | pce |
+| cold_start | max 2 V | 1.651 | 1.658 | 1.656 | coldstart |
+| pg_threshold | min 1.44, max 1.56 V | 1.497 to 1.507 (20 samples) | 1.498 to 1.509 (20 samples) | 1.497 to 1.506 (20 samples) | pgth |
+| pd_current | max 1 uA | - | - | 0.1664 | pdcurrent |
 | pd_current_stretch (stretch) | max 0.1 uA | 0.07379 | - | - | pdcurrent |
 | wakeup | max 20 us | 5.717 | 12.23 | 2.439 | wakeup |
-| iq | max 10 uA | 7.453 | - | - | iq |
-| device_stress (missed, pending) | max 3.6 V | 3.831 | 3.828 | 3.779 | stress |
-| function_tt | min 1.5 V | 1.891 | - | - | chip |
-| function | min 1.5 V | 1.891 | 1.886 | 1.853 | chip |
-| bias_startup | max 10 us | 2.492 | 4.687 | 1.274 | biasstart |
-| model_charge_time | max 15 % | 2.928 | 2.526 | 2.944 | model |
-| load_held_off | min -0.1, max 0.1 V | 0.009237 | 0.009517 | 0.01188 | chip |
-| load_off_asleep | min -0.1, max 0.1 V | 9.54e-05 | 6.71e-05 | 0.0003874 | chip |
+| iq | max 10 uA | 6.302 | - | - | iq |
+| device_stress | max 3.6 V | 3.167 | 3.163 | 3.167 | stress |
+| function_tt | min 1.5 V | 1.848 | - | - | chip |
+| function | min 1.5 V | 1.848 | 1.905 | 1.822 | chip |
+| bias_startup | max 10 us | 2.494 | 4.687 | 1.275 | biasstart |
+| model_charge_time | max 15 % | 2.314 | 2.319 | 3.481 | model |
+| load_held_off | min -0.1, max 0.1 V | 0.009233 | 0.009504 | 0.01189 | chip |
+| load_off_asleep | min -0.1, max 0.1 V | 0.0009977 | 0.0009547 | 0.001018 | chip |
 | pg_falling | min 1.2, max 1.4 V | 1.241 | 1.228 | 1.244 | pgfall |
 | pg_single_rise | min 1, max 1| 1 | 1 | 1 | pgload |
-| wake_from_sleep | max 20 us | 6.503 | 12.12 | 3.234 | wakeslept |
+| wake_from_sleep | max 20 us | 6.51 | 12.3 | 3.261 | wakeslept |
 | ls_powerup_low | max 0.5 V | - | 0.3395 to 0.3734 (20 samples) | - | lsw |
-| wakeup_low_rail | max 20 us | - | 11.05 to 14.11 (20 samples) | - | wakelow |
-| wake_below_threshold | max 0.1 V | 5.493e-05 | 5.913e-05 | 0.0001303 | wakebelow |
-| ready_mismatch | max 1.15 V | 0.6985 to 0.7342 (20 samples) | 0.8003 to 0.8649 (20 samples) | 0.6027 to 0.6614 (20 samples) | readylevel |
-| taps_level_n (sigma of 20 samples) | max 15 mV | 6.65 | 9.321 | 5.568 | taps |
-| taps_level_p (sigma of 20 samples) | max 15 mV | 6.28 | 11.91 | 4.5 | taps |
+| wakeup_low_rail | max 20 us | - | 11.56 to 14.35 (20 samples) | - | wakelow |
+| wake_below_threshold | max 0.1 V | 5.593e-05 | 4.544e-05 | 0.000138 | wakebelow |
+| ready_mismatch | max 1.15 V | 0.7053 to 0.7518 (20 samples) | 0.8073 to 0.9591 (20 samples) | 0.6086 to 0.6426 (20 samples) | readylevel |
+| taps_level_n (sigma of 20 samples) | max 15 mV | 4.433 | 7.514 | 3.414 | taps |
+| taps_level_p (sigma of 20 samples) | max 15 mV | 5.702 | 9.722 | 4.22 | taps |
 | taps_ratio_n | min 0.57, max 0.63| 0.599 to 0.6016 (20 samples) | 0.599 to 0.6016 (20 samples) | 0.599 to 0.6015 (20 samples) | taps |
 | taps_ratio_p | min 0.57, max 0.63| 0.5988 to 0.6005 (20 samples) | 0.5989 to 0.6005 (20 samples) | 0.5985 to 0.6002 (20 samples) | taps |
 | comp_bias_loss | max 5 us | 1.96 | 2.165 | 1.638 | biasloss |
-| bias_ready_level (missed, pending) | min 85 % | 51.42 | 60.92 | 42.17 | readylevel |
-| bias_release_overshoot (missed, pending) | max 150 % | 323.8 | 279.6 | 378.2 | biasstart |
-| pg_load_margin (missed, pending) | min 1.4 V | 1.357 | 1.395 | 1.333 | pgload |
-| load_held_off_ramp | min -0.1, max 0.1 V | 0.02067 | 0.01937 | 0.03246 | biasstart |
-| vce, drawn-core configuration | min 65 % | 89.07 | 91.03 | 88.51 | vce (aalder_rect.toml) |
+| bias_ready_level (missed, pending) | min 85 % | 51.42 | 60.92 | 42.19 | readylevel |
+| bias_release_overshoot (missed, pending) | max 150 % | 323.7 | 279.6 | 378.9 | biasstart |
+| pg_load_margin (missed, pending) | min 1.4 V | 1.351 | 1.387 | 1.332 | pgload |
+| load_held_off_ramp | min -0.1, max 0.1 V | 0.02067 | 0.01936 | 0.03246 | biasstart |
+| vce, drawn-core configuration | min 65 % | 89.07 | 91.03 | 88.52 | vce (aalder_rect.toml) |
 
 ## Use
 

@@ -40,7 +40,7 @@ Beyond these the macro may be damaged. Operation is specified only under the ope
 | Rating | Value | Source |
 |---|---|---|
 | Carrier field, awake | the EMF that gives 3.0 V peak at the pins with the macro awake and no load | the specification's largest carrier; stress bench, onset and settled hold at every corner |
-| Carrier field, asleep | the same EMF; the pins then rise to about 3.3 V peak | stress bench, PD entry and asleep case; that case misses 3.6 V at every corner and is open (see Limitations) |
+| Carrier field, asleep | the same EMF; asleep the pins then sit at about 2.85 to 2.94 V peak | stress bench, PD entry and asleep case: at most 3.17 V on any device at every corner |
 | Voltage across any pair of terminals of any device | 3.6 V | the specification's limit for the sg13_hv devices, row device_stress |
 | VDDL | 1.32 V | the top of the corner range (1.2 V +10 %) at which the level shifter's sg13_lv input inverter is simulated; not simulated above it |
 | PD | 0 V to VDDL | PD drives the gates of that sg13_lv inverter, whose supply is VDDL |
@@ -52,7 +52,7 @@ From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias
 
 Power-good has hysteresis. The divider shorts 4 of its 15 upper units while PG is high, so PG falls at about 1.25 V, above 1.2 V. If the comparator loses its bias current while enabled, PG falls within about 2 us (row comp_bias_loss).
 
-In sleep the taps are pulled to the rails, so every floating gate returns to an off level through R_Q, and the bridge rectifies passively. The divider is cut at its top, so VDIV rests at VSS, and the comparator's tail is held at VSS, so the sleeping macro has one state. Wake-up takes the level shifter, the bias start, the comparator's decision and the switch's ramp in turn. At a release the comparator's tail gets eight extra units until IBC is sensed, and the comparator holds its first stage tied to its mirror for about 1.5 us more, so that a rail between the two thresholds, where sleep has left PG low, keeps PG low (row wake_below_threshold).
+In sleep the NMOS taps are pulled to VSS, so the NMOS floating gates return to an off level through R_Q. The PMOS taps are left to a sleep pump: a 38 fF capacitor from RF_P and two PMOS diodes draw charge out of VCP into the rail while PDH is high, and the PMOS replica returns it, so VBP stays near its awake level and the PMOS floating gates do not ride above the rail at full field. Awake a switch keeps the pump off, and with no carrier it is idle and the PMOS taps rest at VSTORE. The PMOS side therefore stays compensated asleep while the carrier runs. The divider is cut at its top, so VDIV rests at VSS, and the comparator's tail is held at VSS, so the sleeping macro has one state. Wake-up takes the level shifter, the bias start, the comparator's decision and the switch's ramp in turn. At a release the comparator's tail gets eight extra units until IBC is sensed, and the comparator holds its first stage tied to its mirror for about 1.5 us more, so that a rail between the two thresholds, where sleep has left PG low, keeps PG low (row wake_below_threshold).
 
 ## Characteristics
 
@@ -62,31 +62,31 @@ Every figure below is from the clean-clone run of `.ci/run` that the README name
 |---|---|---|---|---|
 | Voltage conversion efficiency | 1.8 V peak, 100 uA from VSTORE | 89.1 / 91.0 / 88.5 % | at least 65 % | vce |
 | Voltage conversion efficiency, drawn-core configuration | as above, signoff/aalder_rect.toml | 89.1 / 91.0 / 88.5 % | at least 65 % | vce |
-| Power conversion efficiency | 2.0 V peak, 1 mA from VSTORE | 79.7 / 79.0 / 77.5 % | at least 55 % | pce |
-| Carrier peak at power-good, cold start | empty rail, quiescent load, carrier from 1.5 V peak at 2 V/ms | 1.635 / 1.633 / 1.650 V | at most 2.0 V | coldstart |
-| Rising power-good threshold | 20 mismatch samples a corner | 1.495 to 1.510 V | 1.44 to 1.56 V | pgth |
+| Power conversion efficiency | 2.0 V peak, 1 mA from VSTORE | 79.1 / 78.8 / 77.4 % | at least 55 % | pce |
+| Carrier peak at power-good, cold start | empty rail, quiescent load, carrier from 1.60 V peak at 3 V/ms | 1.651 / 1.658 / 1.656 V | at most 2.0 V | coldstart |
+| Rising power-good threshold | 20 mismatch samples a corner | 1.497 to 1.509 V | 1.44 to 1.56 V | pgth |
 | Falling power-good threshold | nominal | 1.241 / 1.228 / 1.244 V | 1.2 to 1.4 V | pgfall |
-| Active quiescent current | 2.0 V rail, tt, carrier off | 7.45 uA | at most 10 uA | iq |
+| Active quiescent current | 2.0 V rail, tt, carrier off | 6.30 uA, 2.41 uA of it in the bridge | at most 10 uA | iq |
 | Power-down current | 3.0 V rail, ff_hot | 0.166 uA | at most 1 uA | pdcurrent |
 | Power-down current | 3.0 V rail, tt | 0.074 uA | at most 0.1 uA (stretch) | pdcurrent |
 | Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 5.72 / 12.23 / 2.44 us | at most 20 us | wakeup |
-| Wake-up on a low rail | rail held at 1.52 V, ss_cold, 20 mismatch samples | 11.05 to 14.11 us | at most 20 us | wakelow |
-| PG after a release between the thresholds | rail held at 1.45 V | at most 0.13 mV | at most 0.1 V | wakebelow |
-| Wake-up from a rail left by sleep | 2.0 V peak, 100 uA on VLOAD | 6.50 / 12.12 / 3.23 us | at most 20 us | wakeslept |
-| Largest voltage on any device, carrier onset | EMF for 3.0 V peak awake, ramped in over 20 us onto an empty rail | 2.82 / 2.87 / 2.76 V | at most 3.6 V | stress |
-| Largest voltage on any device, settled hold | same EMF, awake, no load | 3.00 / 2.98 / 2.98 V | at most 3.6 V | stress |
-| Largest voltage on any device, 6 us after PD entry | same EMF | 3.70 / 3.51 / 3.44 V | at most 3.6 V, unmet at tt | stress |
-| Largest voltage on any device, asleep | same EMF, settled asleep; pins at 3.37 / 3.35 / 3.32 V peak | 3.83 / 3.83 / 3.78 V | at most 3.6 V, unmet | stress |
+| Wake-up on a low rail | rail held at 1.52 V, ss_cold, 20 mismatch samples | 11.56 to 14.35 us | at most 20 us | wakelow |
+| PG after a release between the thresholds | rail held at 1.45 V | at most 0.14 mV | at most 0.1 V | wakebelow |
+| Wake-up from a rail left by sleep | 2.0 V peak, 15 kohm and 100 pF on VLOAD | 6.51 / 12.30 / 3.26 us | at most 20 us | wakeslept |
+| Largest voltage on any device, carrier onset | EMF for 3.0 V peak awake, ramped in over 20 us onto an empty rail | 2.83 / 2.87 / 2.76 V | at most 3.6 V | stress |
+| Largest voltage on any device, settled hold | same EMF, awake, no load | 3.17 / 2.94 / 3.16 V | at most 3.6 V | stress |
+| Largest voltage on any device, 6 us after PD entry | same EMF | 3.12 / 3.16 / 3.17 V | at most 3.6 V | stress |
+| Largest voltage on any device, asleep | same EMF, settled asleep; pins at 2.85 / 2.91 / 2.94 V peak | 2.99 / 3.07 / 3.08 V | at most 3.6 V | stress |
 | VLOAD before power-good | empty rail, 15 kohm on VLOAD | 9.2 / 9.5 / 11.9 mV | within 0.1 V of 0 V | chip |
 | PDH on a rail ramp without VDDL | 20 us to 1.6 V, 20 mismatch samples, ss_cold | 0.34 to 0.37 V | at most 0.5 V | lsw |
 | PG after the comparator's bias stops | PG falling from IBC loss | 1.96 / 2.16 / 1.64 us | at most 5 us | biasloss |
-| Rail at READY | 2 V/ms rail ramp, 20 mismatch samples a corner | 0.70 to 0.73 / 0.80 to 0.86 / 0.60 to 0.66 V | at most 1.15 V | readylevel |
+| Rail at READY | 2 V/ms rail ramp, 20 mismatch samples a corner | 0.71 to 0.75 / 0.81 to 0.96 / 0.61 to 0.64 V | at most 1.15 V | readylevel |
 | Bias current at READY, against its final value | 2 V/ms rail ramp | 51 / 61 / 42 % | at least 85 %, unmet | readylevel |
-| Spread of the taps' rest level | sigma of 20 mismatch samples, NMOS / PMOS side | 6.7 / 9.3 / 5.6 mV, 6.3 / 11.9 / 4.5 mV | at most 15 mV | taps |
+| Spread of the taps' rest level | sigma of 20 mismatch samples, NMOS / PMOS side | 4.4 / 7.5 / 3.4 mV, 5.7 / 9.7 / 4.2 mV | at most 15 mV | taps |
 | Tap ratios VBN / VCN and (VSTORE - VBP) / (VSTORE - VCP) | 20 mismatch samples a corner | 0.5985 to 0.6016 | 0.57 to 0.63 | taps |
-| Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.357 / 1.395 / 1.333 V | at least 1.40 V, unmet | pgload |
-| Rail droop over a 20 us carrier loss asleep | chip bench at tt (`make chip` in the same run) | 3.8 mV | none | chip |
-| Charge time, model against transistors | 1 nF from 0 V to PG, one EMF a corner for 2.0 V peak | 2.9 / 2.5 / 2.9 % | at most 15 % | model |
+| Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.351 / 1.387 / 1.332 V | at least 1.40 V, unmet | pgload |
+| Rail droop over a 20 us carrier loss asleep | chip bench, 1 nF store | 252 / 205 / 263 mV | none | chip |
+| Charge time, model against transistors | 1 nF from 0 V to PG, one EMF a corner for 2.0 V peak | 2.3 / 2.3 / 3.5 % | at most 15 % | model |
 
 The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to each PMOS floating gate, which the carrier bench prints from the extraction (fgn1_wiring_ff, fgp1_wiring_ff).
 
@@ -94,7 +94,7 @@ The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to eac
 
 aalder/model.py is a behavioural model of the macro in numpy and scipy. Its parameters are fitted at each corner from block sweeps that the model bench runs on the extracted core, and it is compared with the transistors on one figure, the time to charge a 1 nF store from 0 V to power-good at 2.0 V peak.
 
-The carrier is one EMF per corner, the one that the carrier search finds for 2.0 V peak at the pins with the store charged and only the quiescent load. The same EMF drives the model and the transistor run. In an earlier run it was 0.1426 / 0.1491 / 0.1459 V (tt / ss_cold / ff_hot), a gain of 13.9 / 13.3 / 13.7 to the pins at that load; the run of the table below found 0.1440 / 0.1484 / 0.1459 V. Under the charge's heavier load the pins start near 1.0 V peak.
+The carrier is one EMF per corner, the one that the carrier search finds for 2.0 V peak at the pins with the store charged and only the quiescent load. The same EMF drives the model and the transistor run. In an earlier run it was 0.1426 / 0.1491 / 0.1459 V (tt / ss_cold / ff_hot), a gain of 13.9 / 13.3 / 13.7 to the pins at that load; the run of the table below found 0.1433 / 0.1484 / 0.1460 V. Under the charge's heavier load the pins start near 1.0 V peak.
 
 | Mechanism | Model | Fitted from |
 |---|---|---|
@@ -110,11 +110,11 @@ The charge leaves out the taps' rise after READY. With it the model came out 24 
 
 | Corner | READY, model / transistors | PG, model / transistors | charge_error_pct (at most 15 %) |
 |---|---|---|---|
-| tt | 5.04 / 5.23 us | 6.84 / 7.04 us | 2.9 |
-| ss_cold | 7.35 / 7.34 us | 10.81 / 11.09 us | 2.5 |
-| ff_hot | 3.28 / 3.55 us | 5.56 / 5.40 us | 2.9 |
+| tt | 5.07 / 5.24 us | 6.89 / 7.06 us | 2.3 |
+| ss_cold | 7.35 / 7.32 us | 10.81 / 11.07 us | 2.3 |
+| ff_hot | 3.28 / 3.54 us | 5.55 / 5.36 us | 3.5 |
 
-These come from the model bench in the clean-clone run that the README names, with the core extracted; the EMF was 0.1440 / 0.1484 / 0.1459 V there. The table of mechanisms above and the fitted values in it (G, R_th, X_th, tau_Q, the rms residuals) are from an earlier run of the same bench and were not reread for this version. The model is compared with the transistors at this one fitting point only.
+These come from the model bench in the clean-clone run that the README names, with the core extracted; the EMF was 0.1433 / 0.1484 / 0.1460 V there. The table of mechanisms above and the fitted values in it (G, R_th, X_th, tau_Q, the rms residuals) are from an earlier run of the same bench and were not reread for this version. The model is compared with the transistors at this one fitting point only.
 
 ## Layout
 
@@ -124,7 +124,7 @@ The core is drawn by layout/aalder_rect.py with the kit's PCells and measures 19
 
 ## Plots
 
-These plots come from an earlier version, before the switch's two-phase drive, the comparator's release hold and the falling threshold near 1.25 V (it was 1.30 V then); they have not been remade for this one. `make plots` (aalder/plots.py) makes them from runs at tt with the core extracted: the chip and vce benches, pgth, pgfall and pdcurrent swept over temperature, and `make records`. The chip bench's EMF gives about 2.1 V peak at the pins under the rail's load (vin_end_v, 2.107 V at its end).
+These plots come from an earlier version, before the sleep pump, the switch's two-phase drive, the comparator's release hold and the falling threshold near 1.25 V (it was 1.30 V then); they have not been remade for this one. `make plots` (aalder/plots.py) makes them from runs at tt with the core extracted: the chip and vce benches, pgth, pgfall and pdcurrent swept over temperature, and `make records`. The chip bench's EMF gives about 2.1 V peak at the pins under the rail's load (vin_end_v, 2.107 V at its end).
 
 ![Cold start, sleep and wake](img/chip_tt.png)
 
@@ -146,9 +146,9 @@ From -40 to 105 C at tt the rising threshold moves from 1.5028 to 1.5016 V and t
 
 ## Limitations
 
-- At the field that gives 3.0 V peak awake, a PMOS pass device sees 3.83 / 3.83 / 3.78 V (tt / ss_cold / ff_hot) from drain to gate asleep (stress, clean-clone run), more than the 3.6 V rating: PD opens the load, the pins rise to about 3.3 to 3.4 V peak, and the PMOS floating gates rest on taps held at the rail. The carrier's onset and the settled hold stay under 3.0 V. Sleep at the largest field of the specification therefore exceeds the rating until this is mended; the awake range is not narrowed for it, and the item is open in signoff/pending.
-- The rail dips to 1.333 V at ff_hot when a 15 kohm load connects at power-good, 89 mV above the falling threshold, against the 1.40 V that row pg_load_margin asks. The dip comes from the tuned coil's source impedance, not from the switch.
+- A 20 us carrier loss asleep drains 252 / 205 / 263 mV from a 1 nF store (chip), against 3.8 mV at tt in the clean-clone run before the sleep pump. With the PMOS side compensated asleep, the bridge and the cold-start pair pass charge back into the coil for about 1.5 us as the tank rings down, and the bridge then leaks about 1.7 uA until its gates are back at their taps (single chip runs at tt); the awake macro loses about 100 to 140 pC in the same ring-down. The specification sets no hold-up figure; the item is open in signoff/pending.
+- The rail dips to 1.332 V at ff_hot when a 15 kohm load connects at power-good, 88 mV above the falling threshold, against the 1.40 V that row pg_load_margin asks. The dip comes from the tuned coil's source impedance, not from the switch.
 - READY rises at 51 / 61 / 42 % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened. IBC peaks at about three times its final value for 1 us after a PD release, while READY is still low.
 - After a 1 V rail step the taps are still up to 78 mV off their levels 60 us later (make tapstep, schematic core, an earlier version).
-- The model meets its charge-time row at its one fitting point (2.5 to 2.9 %). At operating points that it was not fitted on, a review of an earlier version found it 29 to 46 % off in charge time and up to 47 points off in VCE, and the records' curves stand beside transistor points for that reason.
+- The model meets its charge-time row at its one fitting point (2.3 to 3.5 %). At operating points that it was not fitted on, a review of an earlier version found it 29 to 46 % off in charge time and up to 47 points off in VCE, and the records' curves stand beside transistor points for that reason.
 - The items still open are listed in signoff/pending.
