@@ -23,7 +23,7 @@ LEGS = {1: "rf_p", 2: "rf_n"}
 # and a corner not listed starts from the typical one. The stress case starts
 # its rail high on purpose, since it takes the rail as it comes.
 CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.754, 0.891), "ss_cold": (12.22, 0.909), "ff_hot": (12.51, 0.886)}},
-         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (6.913, 0.82), "ss_cold": (6.85, 0.840), "ff_hot": (6.908, 0.79)}},
+         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (6.913, 0.82), "ss_cold": (6.85, 0.840), "ff_hot": (7.01525, 0.79)}},
          "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (13.08, 0.95), "ss_cold": (13.30, 0.95), "ff_hot": (13.10, 0.95)},
                     "unsettled": True}}
 CARRIER_HZ = 13.56e6
