@@ -171,3 +171,4 @@ Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --co
 - A looser reltol of 1e-3, as the stress runs use, was tried on the other benches for CI time. Where the carrier runs it moved the figures (coldstart's PG at 18.1 us instead of 38.8 us at tt, wakeslept's rail asleep 1.94 V instead of 1.74 V), and one of 15 pgth samples at ss_cold found no rise at all; the benches keep 1e-4.
 - The clean-clone run after the pump's switch took 133.8 CPU-minutes, and its stress search at ff_hot found no operating point with 1000 Newton iterations and PG and VLOAD set at the rail, though the same deck found it with the default 100, without those two nodesets, or with more gmin steps. The carrier runs now repeat a run that finds no operating point with each of those in turn, and print the retry that served.
 - For CI time the whole-macro decks with the carrier running (chip, coldstart, pgload, wakeslept) take the trapezoidal rule instead of gear. Rerun from the decks of that clean-clone run, their figures moved by at most 1.3 % (wakeslept's rail at the release) and the runs took about a quarter less CPU time side by side (coldstart at tt 113 against 151 s, pgload 150 against 203 s). The stress runs gained nothing from it at their reltol of 1e-3 (405 against 413 s at tt), and the carrier searches 10 to 19 %, not taken, as it would move vce, pce and the model's fit.
+- In the clean-clone run at 118.9 CPU-minutes the model's charged search at tt took six runs: with no load its amplitude jumps with small changes of EMF and starting rail (0.1440 V of EMF gave 1.966 V at the pins, 0.1433 V gave 1.990 V). The model and pce searches now start from the EMF and rail of the runs that they kept there, and the next clean-clone run took 110.6 CPU-minutes with the same figures.
