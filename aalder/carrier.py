@@ -29,12 +29,9 @@ CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.754, 0.8
 CARRIER_HZ = 13.56e6
 RUN = {"thold": 1e-9, "tramp": 0.0}
 # Awake PG, VLOAD, the pump switch's gate and the PMOS pulls' inner nodes sit
-# at the rail. The sleep pump's two nodes have only leakage to define them,
-# which a long rest leaves near the rail; the operating point holds them there
-# (.ic). With these and more Newton iterations the search's first run and the
-# entry run, restarts near 2.75 to 2.85 V, found an operating point at tt and
-# ss_cold, three of the four by their DC solution and tt's entry by ngspice's
-# transient op, where a nodeset on the pump's nodes had left some with none.
+# at the rail. Only leakage defines the sleep pump's two nodes, so they are
+# held at the rail (.ic), where a long rest leaves them. Without this some
+# restarts near 2.8 V found no operating point.
 AWAKE = [".option itl1=1000",
          ".nodeset v(xdut.PDH)=0 v(xdut.READY)={vst} v(pg)={vst} v(vload)={vst} v(xdut.xgen.npl3)={vst} v(xdut.xgen.npl4)={vst}"
          " v(xdut.xgen.pdhb)={vst}",
@@ -44,10 +41,10 @@ AWAKE = [".option itl1=1000",
 SETTLE_S = 150e-6
 STORE_F = 1e-9
 CYCLES = 20
-# Newton's way to the operating point of the whole macro hangs on small
-# changes of its start: in the clean-clone run the stress search at ff_hot
-# found none with 1000 iterations, and did with the default 100, or with more
-# gmin steps. The same DC solution is sought by each.
+# Newton's path to the whole macro's operating point depends on small changes
+# of its start. In a clean-clone run the stress search at ff_hot found none
+# with 1000 iterations but did with the default 100 or with more gmin steps, so
+# a run that finds none is repeated with each of these.
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
 OP_RETRIES = ((), (".option itl1=100",), (".option gminsteps=50",))
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted|Unable to open|not available or has zero length", re.M)

@@ -33,12 +33,11 @@ RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 * INTEGRATION
-* The trapezoidal rule instead of the project's gear: with the carrier
-* running it takes about a quarter less CPU time here. Rerun from the decks of a
-* clean-clone run (tt / ss_cold / ff_hot, schematic blocks, core extracted),
-* it read VLOAD at the end 1.855 / 1.860 / 1.823 V against 1.865 / 1.870 / 1.833 V,
-* droop 252 / 205 / 263 mV against 256 / 211 / 267 mV
-* with gear.
+* Trapezoidal instead of gear, for about a quarter less CPU time with the
+* carrier running. Rerun from the decks of a clean-clone run (tt / ss_cold /
+* ff_hot, schematic blocks, core extracted), VLOAD at the end read 1.855 /
+* 1.860 / 1.823 V and the droop 252 / 205 / 263 mV, against 1.865 / 1.870 /
+* 1.833 V and 256 / 211 / 267 mV with gear.
 .option method=trap
 .tran 2n 62u 0 2n uic
 

@@ -34,11 +34,10 @@ RREF REFS VREF 10k
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 * INTEGRATION
-* The trapezoidal rule instead of the project's gear: with the carrier
-* running it takes about a quarter less CPU time here. Rerun from the decks of a
-* clean-clone run (tt / ss_cold / ff_hot, schematic blocks, core extracted),
-* it read the carrier at PG 1.651 / 1.658 / 1.656 V against 1.654 / 1.660 / 1.658 V
-* with gear.
+* Trapezoidal instead of gear, for about a quarter less CPU time with the
+* carrier running. Rerun from the decks of a clean-clone run (tt / ss_cold /
+* ff_hot, schematic blocks, core extracted), the carrier at PG read 1.651 /
+* 1.658 / 1.656 V, against 1.654 / 1.660 / 1.658 V with gear.
 .option method=trap
 .tran 2n 400u 0 2n uic
 

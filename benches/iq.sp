@@ -24,12 +24,9 @@ RREF REFS VREF 10k
 CVL VLOAD 0 100p
 
 * OPERATING POINT
-* The awake state: PDH low, READY, PG and VLOAD at the rail, the taps near
-* their levels. The sleep pump's two nodes have only leakage to define them,
-* which a long rest leaves near the rail; the operating point holds them there
-* (.ic). With both, the DC solution converges; without them ngspice fell back
-* on a transient op, whose start left the taps unsettled and read 7.46 uA
-* against 6.30 uA at tt.
+* The nodeset gives the awake state, and the sleep pump's two nodes are held at
+* the rail, where a long rest leaves them. Without these ngspice fell back on a
+* transient op, whose start left the taps unsettled (7.46 against 6.30 uA at tt).
 .nodeset v(VSTORE)={vrail} v(PDH)=0 v(READY)={vrail} v(PG)={vrail} v(VLOAD)={vrail}
 + v(XLS.NA)={vrail} v(XLS.NB)=0 v(XGEN.PDHB)={vrail} v(XGEN.NPL3)={vrail} v(XGEN.NPL4)={vrail}
 + v(VBN)=0.39 v(VCN)=0.65 v(VBP)={vrail-0.39} v(VCP)={vrail-0.65}

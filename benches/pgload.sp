@@ -45,8 +45,8 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 + v(xdut.xcomp.TAIL)={vpre-0.2} v(xdut.xcomp.MIRROR)=0.7 v(xdut.xcomp.FIRST)=0
 + v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)={vpre} v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)={vpre} v(VLOAD)=0
 + v(xdut.xgen.PDHB)={vpre}
-* The sleep pump's two nodes have only leakage to define them, which a long
-* rest leaves near the rail: the operating point holds them there.
+* Only leakage defines the sleep pump's two nodes, so they are held at the
+* rail, where a long rest leaves them.
 .ic v(xdut.xgen.XPU)={vpre} v(xdut.xgen.NPU)={vpre}
 
 * OPERATING POINT
@@ -58,11 +58,10 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 * none of its nodes floats.
 .option itl1=1000
 * INTEGRATION
-* The trapezoidal rule instead of the project's gear: with the carrier
-* running it takes about a quarter less CPU time here. Rerun from the decks of a
-* clean-clone run (tt / ss_cold / ff_hot, schematic blocks, core extracted),
-* it read the lowest rail 1.351 / 1.387 / 1.332 V against 1.357 / 1.395 / 1.333 V
-* with gear.
+* Trapezoidal instead of gear, for about a quarter less CPU time with the
+* carrier running. Rerun from the decks of a clean-clone run (tt / ss_cold /
+* ff_hot, schematic blocks, core extracted), the lowest rail read 1.351 /
+* 1.387 / 1.332 V, against 1.357 / 1.395 / 1.333 V with gear.
 .option method=trap
 .tran 2n 35u 0 2n
 

@@ -38,8 +38,8 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 + v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)={vlow} v(xdut.IBC)={vlow}
 + v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)={vlow} v(xdut.VCP)={vlow}
 + v(xdut.xgen.PDHB)=0
-* The sleep pump's two nodes have only leakage to define them, which a long
-* rest leaves near the rail: the operating point holds them there.
+* Only leakage defines the sleep pump's two nodes, so they are held at the
+* rail, where a long rest leaves them.
 .ic v(xdut.xgen.XPU)={vlow} v(xdut.xgen.NPU)={vlow}
 
 * OPERATING POINT

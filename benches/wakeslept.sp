@@ -45,8 +45,8 @@ SPRE PRE VSTORE PREC 0 SWPRE
 + v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)=1.6 v(xdut.IBC)=1.6
 + v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)=1.6 v(xdut.VCP)=1.6
 + v(xdut.xgen.PDHB)=0
-* The sleep pump's two nodes have only leakage to define them, which a long
-* rest leaves near the rail: the operating point holds them there.
+* Only leakage defines the sleep pump's two nodes, so they are held at the
+* rail, where a long rest leaves them.
 .ic v(xdut.xgen.XPU)=1.6 v(xdut.xgen.NPU)=1.6
 
 * OPERATING POINT
@@ -57,12 +57,11 @@ SPRE PRE VSTORE PREC 0 SWPRE
 * at VSS, so that solution is unique.
 .option itl1=1000
 * INTEGRATION
-* The trapezoidal rule instead of the project's gear: with the carrier
-* running it takes about a quarter less CPU time here. Rerun from the decks of a
-* clean-clone run (tt / ss_cold / ff_hot, schematic blocks, core extracted),
-* it read wake-up 6.51 / 12.30 / 3.26 us against 6.45 / 12.21 / 3.25 us, the rail
-* at the release 1.718 / 1.622 / 1.795 V against 1.740 / 1.635 / 1.808 V
-* with gear.
+* Trapezoidal instead of gear, for about a quarter less CPU time with the
+* carrier running. Rerun from the decks of a clean-clone run (tt / ss_cold /
+* ff_hot, schematic blocks, core extracted), wake-up read 6.51 / 12.30 / 3.26
+* us and the rail at the release 1.718 / 1.622 / 1.795 V, against 6.45 / 12.21
+* / 3.25 us and 1.740 / 1.635 / 1.808 V with gear.
 .option method=trap
 .tran 2n 36u 0 2n
 

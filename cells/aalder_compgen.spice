@@ -55,9 +55,9 @@ XMPL2 VCN READYB VSS VSS sg13_hv_nmos w=1u l=0.45u            $ pulls against th
 * The PMOS taps are held at VSTORE while the bias starts, and left to the
 * sleep pump below while PDH is high.
 XMPL3 VBP READY NPL3 VSTORE sg13_hv_pmos w=1u l=0.4u         $ pulls against nothing but leakage
-XMPL3S NPL3 PDH VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u       $ opens the pull asleep
+XMPL3S NPL3 PDH VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u       $ as the pull, opens it asleep
 XMPL4 VCP READY NPL4 VSTORE sg13_hv_pmos w=1u l=0.4u         $ pulls against the 150 nA sink
-XMPL4S NPL4 PDH VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u       $ opens the pull asleep
+XMPL4S NPL4 PDH VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u       $ as the pull, opens it asleep
 
 * SLEEP PUMP, PMOS SIDE
 * Asleep at full field, taps at VSTORE put the PMOS floating gates 0.25 of the
@@ -68,8 +68,8 @@ XMPL4S NPL4 PDH VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u       $ opens the pull as
 * and the taps are the replicas' alone. No carrier, no current.
 XMPI1 PDHB PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u          $ static gate, leakage only
 XMPI2 PDHB PDH VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u      $ static gate, leakage only
-XCPU RF XPU cap_cmim w=5u l=5u                                $ 38 fF: about 0.7 uA at 3.3 V peak, against about 4 fF on XPU
-XMPU1 VSTORE VSTORE XPU VSTORE sg13_hv_pmos w=1u l=0.4u      $ diode, XPU into the rail on the rising swing
-XMPU2 XPU XPU NPU VSTORE sg13_hv_pmos w=1u l=0.4u            $ diode, NPU into XPU on the falling swing
-XMPUS NPU PDHB VCP VSTORE sg13_hv_pmos w=1u l=0.4u           $ switch, on asleep with its gate at VSS
+XCPU RF XPU cap_cmim w=5u l=5u                                $ 38 fF, 0.5 uA per volt of swing, against a few fF on XPU
+XMPU1 VSTORE VSTORE XPU VSTORE sg13_hv_pmos w=1u l=0.4u      $ diode into the rail, small for under 1 uA and little capacitance
+XMPU2 XPU XPU NPU VSTORE sg13_hv_pmos w=1u l=0.4u            $ diode out of VCP, sized as XMPU1
+XMPUS NPU PDHB VCP VSTORE sg13_hv_pmos w=1u l=0.4u           $ switch, small drop at under 1 uA with its gate at VSS
 .ends

@@ -39,8 +39,8 @@ Beyond these the macro may be damaged. Operation is specified only under the ope
 
 | Rating | Value | Source |
 |---|---|---|
-| Carrier field, awake | the EMF that gives 3.0 V peak at the pins with the macro awake and no load | the specification's largest carrier; stress bench, onset and settled hold at every corner |
-| Carrier field, asleep | the same EMF; asleep the pins then sit at about 2.85 to 2.94 V peak | stress bench, PD entry and asleep case: at most 3.17 V on any device at every corner |
+| Carrier field, awake | the EMF that gives 3.0 V peak at the pins with the macro awake and no load | the specification's largest carrier; stress bench, onset and settled hold at every corner in the clean-clone run |
+| Carrier field, asleep | the same EMF; asleep the pins then sit at about 2.85 to 2.94 V peak | stress bench, PD entry and asleep case in the clean-clone run, core extracted: at most 3.17 V on any device at every corner |
 | Voltage across any pair of terminals of any device | 3.6 V | the specification's limit for the sg13_hv devices, row device_stress |
 | VDDL | 1.32 V | the top of the corner range (1.2 V +10 %) at which the level shifter's sg13_lv input inverter is simulated; not simulated above it |
 | PD | 0 V to VDDL | PD drives the gates of that sg13_lv inverter, whose supply is VDDL |
@@ -52,7 +52,7 @@ From an empty rail only the passive bridge (aalder_coldstart) conducts. The bias
 
 Power-good has hysteresis. The divider shorts 4 of its 15 upper units while PG is high, so PG falls at about 1.25 V, above 1.2 V. If the comparator loses its bias current while enabled, PG falls within about 2 us (row comp_bias_loss).
 
-In sleep the NMOS taps are pulled to VSS, so the NMOS floating gates return to an off level through R_Q. The PMOS taps are left to a sleep pump: a 38 fF capacitor from RF_P and two PMOS diodes draw charge out of VCP into the rail while PDH is high, and the PMOS replica returns it, so VBP stays near its awake level and the PMOS floating gates do not ride above the rail at full field. Awake a switch keeps the pump off, and with no carrier it is idle and the PMOS taps rest at VSTORE. The PMOS side therefore stays compensated asleep while the carrier runs. The divider is cut at its top, so VDIV rests at VSS, and the comparator's tail is held at VSS, so the sleeping macro has one state. Wake-up takes the level shifter, the bias start, the comparator's decision and the switch's ramp in turn. At a release the comparator's tail gets eight extra units until IBC is sensed, and the comparator holds its first stage tied to its mirror for about 1.5 us more, so that a rail between the two thresholds, where sleep has left PG low, keeps PG low (row wake_below_threshold).
+In sleep the NMOS taps are pulled to VSS, so the NMOS floating gates return to an off level through R_Q. The PMOS taps are left to a sleep pump, in which a 38 fF capacitor from RF_P and two PMOS diodes draw charge out of VCP into the rail while PDH is high. The PMOS replica returns that charge, so VBP stays near its awake level and the PMOS floating gates do not ride above the rail at full field. Awake a switch keeps the pump off, and with no carrier it is idle and the PMOS taps rest at VSTORE. The PMOS side therefore stays compensated asleep while the carrier runs. The divider is cut at its top, so VDIV rests at VSS, and the comparator's tail is held at VSS, so the sleeping macro has one state. Wake-up takes the level shifter, the bias start, the comparator's decision and the switch's ramp in turn. At a release the comparator's tail gets eight extra units until IBC is sensed, and the comparator holds its first stage tied to its mirror for about 1.5 us more, so that a rail between the two thresholds, where sleep has left PG low, keeps PG low (row wake_below_threshold).
 
 ## Characteristics
 

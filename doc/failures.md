@@ -163,12 +163,12 @@ Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --co
 Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --corner C`) with the core extracted, unless a line says otherwise.
 
 - Asleep at the field that gives 3.0 V peak awake, the PMOS taps held at VSTORE let each PMOS floating gate ride 0.25 of the swing above the rail, 3.83 / 3.83 / 3.78 V from drain to gate in the clean-clone run before this change. The generator now has a charge pump from RF_P (38 fF of cap_cmim and two PMOS diodes) that moves charge out of VCP into the rail while PDH is high, and the PMOS replica returns it, so VBP stays near its awake level asleep. With it the PD entry and asleep cases read 3.14 / 3.15 / 3.30 V in single runs of the first, switch-free pump.
-- A first cut with a PMOS switch in series with the pump, opened by READY, left ngspice with no operating point: the nodes between the switch and the diodes have only leakage to define them.
+- A first cut with a PMOS switch in series with the pump, opened by READY, left ngspice with no operating point, because only leakage defines the nodes between the switch and the diodes.
 - The PMOS pulls that held VBP and VCP at VSTORE whenever READY was low held them against the pump asleep. Taken out, the macro's operating point failed and the taps' start changed. They now sit in series with PMOS devices that PDH opens, so they act only while the bias starts awake.
-- The switch-free pump added up to about 0.7 uA to XMNP's 150 nA sink awake, so the PMOS taps moved with the carrier's amplitude: the model's carrier search at ff_hot found no steady run in 8 (the rail drifted 14.6 mV across the window at every EMF, full local sign-off run), and vce's search took more runs. A PMOS switch that PDH's inverse closes (XMPUS) now keeps the pump off awake; the model's search at ff_hot then settled in its first run (model 3.48 %).
-- With that switch the carrier runs, iq and the stress entry run found no operating point, or only by the transient fallback, where a nodeset on the pump's two nodes was tried. Holding them at the rail in the operating point (.ic), where a long rest leaves them through leakage, gives the DC solution. In iq this also removed the transient fallback listed before: the figure is 6.30 uA at tt, 2.41 uA of it in the bridge, as before the wake-up changes, against 7.46 uA from the fallback's start.
-- The chip run now ends 4 us after VLOAD is on again. In the full local sign-off run it gave no value at ss_cold and ff_hot: its measure of VLOAD at the run's last point lay outside the run by rounding. It is now taken 10 ns earlier.
+- Awake the switch-free pump added its current to XMNP's 150 nA sink, so the PMOS taps moved with the carrier's amplitude. The model's carrier search at ff_hot then found no steady run in 8 (the rail drifted 14.6 mV across the window at every EMF, full local sign-off run), and vce's search took more runs. A PMOS switch that PDH's inverse closes (XMPUS) now keeps the pump off awake; the model's search at ff_hot then settled in its first run (model 3.48 %).
+- With that switch the carrier runs, iq and the stress entry run found no operating point, or only by the transient fallback, where a nodeset on the pump's two nodes was tried. Holding them at the rail in the operating point (.ic), where a long rest leaves them through leakage, gives the DC solution. In iq this also removed the transient fallback listed before, and the figure is 6.30 uA at tt, 2.41 uA of it in the bridge, as before the wake-up changes, against 7.46 uA from the fallback's start.
+- The chip run now ends soon after VLOAD is on again. In the full local sign-off run it gave no value at ss_cold and ff_hot, because its measure of VLOAD at the run's last point lay outside the run by rounding. It is now taken 10 ns earlier.
 - A looser reltol of 1e-3, as the stress runs use, was tried on the other benches for CI time. Where the carrier runs it moved the figures (coldstart's PG at 18.1 us instead of 38.8 us at tt, wakeslept's rail asleep 1.94 V instead of 1.74 V), and one of 15 pgth samples at ss_cold found no rise at all; the benches keep 1e-4.
 - The clean-clone run after the pump's switch took 133.8 CPU-minutes, and its stress search at ff_hot found no operating point with 1000 Newton iterations and PG and VLOAD set at the rail, though the same deck found it with the default 100, without those two nodesets, or with more gmin steps. The carrier runs now repeat a run that finds no operating point with each of those in turn, and print the retry that served.
 - For CI time the whole-macro decks with the carrier running (chip, coldstart, pgload, wakeslept) take the trapezoidal rule instead of gear. Rerun from the decks of that clean-clone run, their figures moved by at most 1.3 % (wakeslept's rail at the release) and the runs took about a quarter less CPU time side by side (coldstart at tt 113 against 151 s, pgload 150 against 203 s). The stress runs gained nothing from it at their reltol of 1e-3 (405 against 413 s at tt), and the carrier searches 10 to 19 %, not taken, as it would move vce, pce and the model's fit.
-- In the clean-clone run at 118.9 CPU-minutes the model's charged search at tt took six runs: with no load its amplitude jumps with small changes of EMF and starting rail (0.1440 V of EMF gave 1.966 V at the pins, 0.1433 V gave 1.990 V). The model and pce searches now start from the EMF and rail of the runs that they kept there, and the next clean-clone run took 110.6 CPU-minutes with the same figures.
+- In the clean-clone run at 118.9 CPU-minutes the model's charged search at tt took six runs. With no load its amplitude jumps with small changes of EMF and starting rail (0.1440 V of EMF gave 1.966 V at the pins, 0.1433 V gave 1.990 V). The model and pce searches now start from the EMF and rail of the runs that they kept there, and the next clean-clone run took 110.6 CPU-minutes with the same figures.
