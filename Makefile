@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/aalder.toml
 
-.PHONY: setup chip test pytest signoff bench lock clean plots records gensweep leakage tapstep crossings
+.PHONY: setup chip test pytest signoff bench lock clean plots records gensweep leakage crossings
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -53,7 +53,7 @@ plots: setup extract
 	  --records build/signoff/records/spec/records/tt --temperatures build/signoff/plots-temperature/spec
 
 # runs outside CI, recorded in doc/design_review.rst
-gensweep leakage tapstep: setup extract
+gensweep leakage: setup extract
 	signoff sim $(CONFIG) $@ --corner ss_cold
 	signoff sim $(CONFIG) $@ --corner ff_hot
 

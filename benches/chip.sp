@@ -39,7 +39,10 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 * 1.860 / 1.823 V and the droop 252 / 205 / 263 mV, against 1.865 / 1.870 /
 * 1.833 V and 256 / 211 / 267 mV with gear.
 .option method=trap
-.tran 2n 62u 0 2n uic
+* The truncation error keeps the step under 1 ns while the carrier runs. The
+* 20 ns ceiling lets it grow while the carrier is off; at tt every figure
+* matched the 2 ns ceiling's to 4 digits, in 6 % less CPU time (single runs).
+.tran 2n 62u 0 20n uic
 
 .control
 save v(RF_P) v(RF_N) v(VSTORE) v(VLOAD) v(PG) v(PD)

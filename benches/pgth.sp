@@ -5,10 +5,11 @@ AALDER rising power-good threshold, rail forced, carrier off
 
 * RAIL THROUGH 10 OHM
 * Up to 1.25 V, under the falling threshold, so that PG starts low whatever the
-* start-up did. Then 1 mV/us to 1.40 V and 0.1 mV/us through the threshold.
-* The comparator lags the ramp: one ss_cold sample read 1.9 mV higher at
-* 0.1 mV/us than at 0.05 mV/us, in two thirds of the time (single runs).
-VRAIL RAILSRC 0 pwl(0 0 50u 1.25 200u 1.4 2.0m 1.58)
+* start-up did. Then 1 mV/us to 1.42 V and 0.1 mV/us through the threshold.
+* The slow part starts 20 mV under the row's 1.44 V, so a threshold below that
+* still reads below it. The comparator lags the ramp: one ss_cold sample read
+* 1.9 mV higher at 0.1 mV/us than at 0.05 mV/us (single runs).
+VRAIL RAILSRC 0 pwl(0 0 50u 1.25 220u 1.42 2.0m 1.598)
 RRAIL RAILSRC VSTORE 10
 CST VSTORE 0 1n
 

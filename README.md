@@ -73,7 +73,7 @@ Both make a Python environment in build/venv first (numpy, scipy, pytest, matplo
 | `make records` | The model's VCE, PCE and charge time against amplitude with transistor points beside them, outside CI (about 25 minutes on one core) |
 | `make plots`, `make layout-plot` | The datasheet's plots in doc/img |
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (crossings/aalder_crossings.toml) |
-| `make gensweep`, `make leakage`, `make tapstep` | Records kept outside CI, at ss_cold and ff_hot |
+| `make gensweep`, `make leakage` | Records kept outside CI, at ss_cold and ff_hot |
 
 ## Tools
 
