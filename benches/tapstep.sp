@@ -62,6 +62,18 @@ let errors[1] = abs(vcn_up - vcn_ref)
 let errors[2] = abs(vbp_up - vbp_ref)
 let errors[3] = abs(vcp_up - vcp_ref)
 let tap_step_mv = 1e3*vecmax(errors)
-print tap_step_mv ref_drift_mv
+
+* GATE TAPS AND TOPS APART
+* The floating gates rest at VBN and VBP through R_Q. The tops reach them only
+* through C_c, so a slow top moves a gate by about w_c times its slope times R_Q*C_T.
+let gates = vector(2)
+let gates[0] = errors[0]
+let gates[1] = errors[2]
+let tops = vector(2)
+let tops[0] = errors[1]
+let tops[1] = errors[3]
+let gate_step_mv = 1e3*vecmax(gates)
+let top_step_mv = 1e3*vecmax(tops)
+print tap_step_mv gate_step_mv top_step_mv ref_drift_mv
 .endc
 .end
