@@ -149,6 +149,6 @@ From -40 to 105 C at tt the rising threshold moves from 1.5028 to 1.5016 V and t
 - A 20 us carrier loss asleep drains 252 / 205 / 263 mV from a 1 nF store (chip), against 3.8 mV at tt in the clean-clone run before the sleep pump. With the PMOS side compensated asleep, the bridge and the cold-start pair pass charge back into the coil for about 1.5 us as the tank rings down, and the bridge then leaks about 1.7 uA until its gates are back at their taps (single chip runs at tt); the awake macro loses about 100 to 140 pC in the same ring-down. The specification sets no hold-up figure; the item is open in signoff/pending.
 - The rail dips to 1.332 V at ff_hot when a 15 kohm load connects at power-good, 88 mV above the falling threshold, against the 1.40 V that row pg_load_margin asks. The dip comes from the tuned coil's source impedance, not from the switch.
 - READY rises at 51 / 61 / 42 % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened. IBC peaks at about three times its final value for 1 us after a PD release, while READY is still low.
-- After a 1 V rail step the taps are still up to 78 mV off their levels 60 us later (make tapstep, schematic core, an earlier version).
+- 60 us after a 2.0 to 3.0 V rail step, the replicas' tops are still 79 / 45 / 68 mV (tt / ss_cold / ff_hot) off their levels, against the 50 mV that row pmos_tap_step asks; VCP is the slow one. The gate taps VBN and VBP, where the floating gates rest, are back within 2 mV at every corner (tapstep, single runs with the core extracted).
 - The model meets its charge-time row at its one fitting point (2.3 to 3.5 %). At operating points that it was not fitted on, a review of an earlier version found it 29 to 46 % off in charge time and up to 47 points off in VCE, and the records' curves stand beside transistor points for that reason.
 - The items still open are listed in signoff/pending.
