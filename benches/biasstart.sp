@@ -24,7 +24,29 @@ RBN RF_N 0 100meg
 
 XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 
+* CORE WITH ITS START FORCED
+* A second bias on a rail of its own, with the comparator's and the generator's
+* input diodes as loads. A DC sweep of its rail, begun from the running state,
+* gives the rail at which the core first carries half of its final current.
+VCORE CS 0 {vrail}
+XCORE CS 0 0 READYC IBCC IBGC aalder_bias
+XMCL IBCC IBCC CS CS sg13_hv_pmos w=8u l=4u $ as XMBIAS of aalder_comp
+XMGL IBGC IBGC CS CS sg13_hv_pmos w=4u l=4u $ as XMPD of aalder_compgen
+.nodeset v(xcore.nbias)=0.6 v(xcore.pbias)={vrail-0.7} v(xcore.armed)={vrail} v(xcore.rearm)={vrail}
+
 .control
+
+* RAIL AT WHICH THE CORE CAN FIRST RUN
+* The sweep runs down from the bench's rail, so it stays on the running branch
+* until the core is starved.
+save v(CS) @n.xcore.xmn5.nsg13_hv_nmos[ids]
+let rail_top = @vcore[dc]
+dc VCORE $&rail_top 0.3 -0.005
+let icore = @n.xcore.xmn5.nsg13_hv_nmos[ids]
+let icore_half = icore - 0.5*icore[0]
+meas dc rail_run_v find v(CS) when icore_half=0 fall=1
+set rail_run = "$&rail_run_v"
+
 save v(VSTORE) v(PG) v(VLOAD) v(xdut.PDH) v(xdut.READY) v(xdut.VBN) v(xdut.VBP) @n.xdut.xbias.xmn5.nsg13_hv_nmos[ids]
 * The step is held to 20 ns: with 50 ns the run stopped with 'timestep too
 * small' at tt as PG flipped on the ramp, the stall of doc/failures.md that the
@@ -33,18 +55,16 @@ tran 10n 260u 0 20n
 
 * RAMP CASE
 * Below about 0.6 V no gate switches and READY floats near half the rail,
-* so the search for its rising edge starts at 0.6 V.
+* so the search for its rising edge starts at 0.6 V. The start-up counts from
+* the rail at which the core can first run, found above.
 let ready_mid = v(xdut.READY) - 0.5*v(VSTORE)
 meas tran rail_live when v(VSTORE)=0.6 rise=1
-* The active range starts at 1.2 V; the crossing is taken 10 mV short of it,
-* so that a ramp that ends at a 1.2 V rail still crosses it.
-meas tran rail_cross when v(VSTORE)=1.19 rise=1
+meas tran rail_run when v(VSTORE)=$rail_run rise=1
 meas tran ready_ramp when ready_mid=0 rise=1 from=rail_live to=150u
 meas tran ready_rail_v find v(VSTORE) at=ready_ramp
-let start_ramp = ready_ramp - rail_cross
-if start_ramp < 0
-  let start_ramp = 0
-end
+let start_ramp = ready_ramp - rail_run
+let start_ramp_us = 1e6*start_ramp
+print start_ramp_us
 
 * LOAD HELD OFF WHILE POWER-GOOD IS LOW
 * VLOAD counts only at points where PG is under half the rail, so a rail that

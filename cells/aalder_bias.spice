@@ -26,8 +26,22 @@ XMP11 inject PDH VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u $ minimum series switc
 XMP12 limit armed inject VSTORE sg13_hv_pmos w=2u l=0.4u $ short, conducts near threshold, small gate against rail coupling
 XR3 limit nbias VSS rhigh w=0.5u l=50u b=21 $ 3.6 Mohm, about 0.2 uA of injection at 2.0 V
 XMP13 armed pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ copy of the core current, so injection stops within a microsecond
-XMN14 armed PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
 XC1 armed VSS cap_cmim w=5u l=5u $ 37 fF holds armed low against rail coupling on a ramp
+
+* RELEASE START-UP
+* The injection flows through XMN1, so IBC follows it, and at a 2 V rail it alone
+* is about 1.5 times the final current. After a PD release the injection goes
+* through XMP12R instead, and nbias stops it: sensed falls once XMNS sinks more
+* than XR5 passes with one PMOS threshold across it, near 130 nA at tt, and XMPC
+* then sets rearm. On a rail ramp the same cut comes before the core can hold
+* its current, so XMP12 is not reset by PDH and keeps the ramp's start to itself.
+XMP12R limit rearm inject VSTORE sg13_hv_pmos w=2u l=0.4u $ same as XMP12
+XMN14 rearm PDH VSS VSS sg13_hv_nmos w=0.5u l=0.45u $ minimum reset
+XMNS sensed nbias VSS VSS sg13_hv_nmos w=8u l=4u $ twice XMN1, trips near half the final current at tt
+XR5 sensed load VSS rhigh w=0.5u l=50u b=13 $ fourteen legs, 2.3 Mohm
+XMPL load rearm VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u $ minimum switch, no sense current once set
+XMPC rearm sensed VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ short, sets rearm within the injection's rise
+XMPSR sensed pdhb VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u $ minimum reset, holds XMPC off while asleep
 
 * READY DETECTORS
 * The balance detector checks the core's loop, which holds only once the start-up

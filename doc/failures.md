@@ -172,3 +172,10 @@ Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --co
 - The clean-clone run after the pump's switch took 133.8 CPU-minutes, and its stress search at ff_hot found no operating point with 1000 Newton iterations and PG and VLOAD set at the rail, though the same deck found it with the default 100, without those two nodesets, or with more gmin steps. The carrier runs now repeat a run that finds no operating point with each of those in turn, and print the retry that served.
 - For CI time the whole-macro decks with the carrier running (chip, coldstart, pgload, wakeslept) take the trapezoidal rule instead of gear. Rerun from the decks of that clean-clone run, their figures moved by at most 1.3 % (wakeslept's rail at the release) and the runs took about a quarter less CPU time side by side (coldstart at tt 113 against 151 s, pgload 150 against 203 s). The stress runs gained nothing from it at their reltol of 1e-3 (405 against 413 s at tt), and the carrier searches 10 to 19 %, not taken, as it would move vce, pce and the model's fit.
 - In the clean-clone run at 118.9 CPU-minutes the model's charged search at tt took six runs. With no load its amplitude jumps with small changes of EMF and starting rail (0.1440 V of EMF gave 1.966 V at the pins, 0.1433 V gave 1.990 V). The model and pce searches now start from the EMF and rail of the runs that they kept there, and the next clean-clone run took 110.6 CPU-minutes with the same figures.
+
+## Bias start-up on rail ramps
+Figures come from single-bench runs (`signoff sim ... --corner C`) with the core extracted where the bench holds it, unless a line says otherwise.
+
+- biasstart counted the ramp's start-up from a 1.19 V rail, which READY always came before, so bias_startup saw only the release. The ramp case now counts from the rail at which the core, with its start forced, first carries half of its final current. A DC sweep of a second bias in the deck, run down from the bench's rail, gives 0.709 / 0.798 / 0.635 V (tt / ss_cold / ff_hot), and the ramp's start-up reads 4.7 / 11.8 / 0.85 us. At ss_cold the time is the 16 mV/us ramp lifting the starved core to READY's level (bias_startup, open).
+- On a 2 ms ramp at ff_hot (biasramp) armed follows the rail from about a 0.3 V rail while IBC is near 0.1 nA, so leakage stops the injector before the core starts. The core starts from its own leakage and READY rises at a 0.613 V rail, the same in the committed and the changed cell.
+- Cutting the injection by a sense of nbias on armed itself stopped it on the 100 us ramp before the core could hold its current, and READY never rose at tt and ss_cold. The release now has an injector of its own, so the ramp's injector keeps its stop from the core's copy alone.
