@@ -394,8 +394,12 @@ signoff/pending.
    * - RV-13
      - bias_startup measures only the PD release.
      - Ramp start-up not shown.
-     - Not yet done.
-     - Open: bias_ramp_startup in signoff/pending.
+     - biasstart counts the ramp case from the rail at which the core, with
+       its start forced, carries half of its final current. XC1 holds armed
+       near VSS against the rail's coupling, so the injector acts from a low
+       rail (doc/attempts/bias_startup-2.md).
+     - biasstart, single runs: 3.95 / 8.00 / 1.93 us, the ramp case
+       2.81 / 8.00 / 0.83 us (tt / ss_cold / ff_hot).
    * - RV-14
      - The model holds only at its fitting point.
      - Model not predictive.

@@ -176,6 +176,7 @@ Figures come from single-bench runs (`signoff sim signoff/aalder.toml BENCH --co
 ## Bias start-up on rail ramps
 Figures come from single-bench runs (`signoff sim ... --corner C`) with the core extracted where the bench holds it, unless a line says otherwise.
 
-- biasstart counted the ramp's start-up from a 1.19 V rail, which READY always came before, so bias_startup saw only the release. The ramp case now counts from the rail at which the core, with its start forced, first carries half of its final current. A DC sweep of a second bias in the deck, run down from the bench's rail, gives 0.709 / 0.798 / 0.635 V (tt / ss_cold / ff_hot), and the ramp's start-up reads 4.7 / 11.8 / 0.85 us. At ss_cold the time is the 16 mV/us ramp lifting the starved core to READY's level (bias_startup, open).
+- biasstart counted the ramp's start-up from a 1.19 V rail, which READY always came before, so bias_startup saw only the release. The ramp case now counts from the rail at which the core, with its start forced, first carries half of its final current. A DC sweep of a second bias in the deck, run down from the bench's rail, gives 0.709 / 0.798 / 0.635 V (tt / ss_cold / ff_hot), and the ramp's start-up reads 4.7 / 11.8 / 0.85 us. At ss_cold the time seemed to be the 16 mV/us ramp lifting the starved core to READY's level.
+- The ramp's start-up at ss_cold was not the core's headroom or READY's levels: a DC sweep of the forced core raises READY from a 0.80 V rail. The rail couples about 8 fF onto armed, which lifted it against XC1's 37 fF to 0.145 V at a 0.8 V rail. XMP12, near its threshold at ss and -40 C, then injected 30 nA into about 0.7 pF of nbias, and the core took off only near a 0.87 V rail. A wider XMP12 coupled more and gained nothing. XC1 is now about 150 fF, armed stays near 0.05 V, the core takes off near 0.79 V, and the ramp's start-up reads 2.81 / 8.00 / 0.83 us (doc/attempts/bias_startup-2.md).
 - On a 2 ms ramp at ff_hot (biasramp) armed follows the rail from about a 0.3 V rail while IBC is near 0.1 nA, so leakage stops the injector before the core starts. The core starts from its own leakage and READY rises at a 0.613 V rail, the same in the committed and the changed cell.
 - Cutting the injection by a sense of nbias on armed itself stopped it on the 100 us ramp before the core could hold its current, and READY never rose at tt and ss_cold. The release now has an injector of its own, so the ramp's injector keeps its stop from the core's copy alone.
