@@ -25,7 +25,7 @@ XMP10 pbias pdhb VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u $ short, clears pbias wi
 XMP11 inject PDH VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u $ minimum series switch
 XMP12 limit armed inject VSTORE sg13_hv_pmos w=2u l=0.4u $ short, conducts near threshold, small gate against rail coupling
 XR3 limit nbias VSS rhigh w=0.5u l=50u b=21 $ 3.6 Mohm, about 0.2 uA of injection at 2.0 V
-XMP13 armed pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ copy of the core current, so injection stops within a microsecond
+XMP13 armed pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ copy of the core current, stops the injection about 1 us after it starts at tt, 3 us on a ramp at ss_cold
 * XC1 is large because the rail couples about 8 fF onto armed. With 37 fF armed
 * rose to 0.15 V at a 0.8 V rail, where XMP12 is near its threshold at ss and
 * -40 C, and on a 100 us ramp the core could not run before a 0.87 V rail.
