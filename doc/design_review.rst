@@ -386,11 +386,21 @@ signoff/pending.
      - Three out-of-reach records stop short of the standard fixes.
      - Open rows weakly argued.
      - pg_load_margin: the falling threshold moved to about 1.25 V
-       (doc/attempts/pg_load_margin-4.md). The standard fixes for
-       bias_release_overshoot and bias_ready_level are not yet tried.
+       (doc/attempts/pg_load_margin-4.md). bias_release_overshoot: a
+       dominant pole on pbias, an injector cut by a sense of nbias, and a
+       charge kick (doc/attempts/bias_release_overshoot-4 to -6); the sense
+       cut, with the release given an injector of its own, is kept.
+       bias_ready_level: the level detector's copies in strong inversion
+       (doc/attempts/bias_ready_level-4.md), not kept.
      - pgload, clean-clone run: lowest rail 1.357 / 1.395 / 1.333 V against 1.40 V, now
        116 / 167 / 89 mV above the falling threshold (pgfall: 1.241 / 1.228 / 1.244 V), where
        it was 64 / 114 / 32 mV; PG rose once at every corner.
+       biasstart, single runs: the release peak is 109 / 113 / 115 % (tt /
+       ss_cold / ff_hot), so bias_release_overshoot is met; the pole gave
+       231 / 204 / 287 % and the kick 454 % at ff_hot. The strong-inversion
+       copies gave 93.5 to 95.1 % but raised READY at a rail of up to
+       1.20 V at tt, over ready_mismatch's 1.15 V; bias_ready_level stays
+       out of reach at 51 / 61 / 42 %.
    * - RV-13
      - bias_startup measures only the PD release.
      - Ramp start-up not shown.
@@ -418,9 +428,12 @@ signoff/pending.
      - Misleading documents.
      - README, datasheet and this review take their figures from the
        clean-clone run named in the README, or name their single runs;
-       figures of older runs are marked as such. The pending entry of
-       pmos_tap_step gives its real cost.
-     - pmos_tap_step still has no row (signoff/pending).
+       figures of older runs are marked as such. tapstep runs in CI at
+       the three corners as row pmos_tap_step, out of reach with three
+       attempts (doc/attempts/pmos_tap_step-1 to -3).
+     - tapstep, single runs: 79 / 45 / 68 mV (tt / ss_cold / ff_hot)
+       against 50 mV, all of it in the replicas' tops; the gate taps VBN
+       and VBP are back within 2 mV.
    * - RV-17
      - wakeup, pgload and wakeslept converged only by ngspice's transient
        fallback.
