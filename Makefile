@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/aalder.toml
 
-.PHONY: setup chip test pytest signoff bench lock clean plots records gensweep leakage crossings
+.PHONY: setup chip test pytest signoff bench lock clean plots records gensweep leakage crossings railloop
 
 $(VENV)/done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -56,6 +56,13 @@ plots: setup extract
 gensweep leakage: setup extract
 	signoff sim $(CONFIG) $@ --corner ss_cold
 	signoff sim $(CONFIG) $@ --corner ff_hot
+
+# the rail loop at the corners that CI leaves out, and its plot from the three corners
+railloop: setup extract
+	signoff sim $(CONFIG) railloop --corner tt --out build/signoff/railloop-tt
+	signoff sim $(CONFIG) railloop --corner ff_hot --out build/signoff/railloop-ff_hot
+	signoff sim $(CONFIG) railloop --corner ss_cold --out build/signoff/railloop-ss_cold
+	python3 -m aalder.railloop --plot build/signoff/railloop.png --runs $(foreach corner,tt ss_cold ff_hot,build/signoff/railloop-$(corner)/spec/railloop/$(corner))
 
 # drawn rectifier core, never committed
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/usr/bin/python3)

@@ -74,6 +74,7 @@ Both make a Python environment in build/venv first (numpy, scipy, pytest, matplo
 | `make plots`, `make layout-plot` | The datasheet's plots in doc/img |
 | `make crossings` | The shortest bench of each block at the crossings of the ranges, outside CI (crossings/aalder_crossings.toml) |
 | `make gensweep`, `make leakage` | Records kept outside CI, at ss_cold and ff_hot |
+| `make railloop` | The rail loop's carrier and load steps at all three corners (CI runs ss_cold alone), with a plot of the rail, VBP and the pins' amplitude |
 
 ## Tools
 
@@ -85,7 +86,7 @@ The project needs ngspice, Magic, Netgen and KLayout (a Python with the klayout 
 |---|---|
 | cells/ | One SPICE subcircuit a block, and aalder_top.spice, the macro |
 | layout/ | aalder_rect.py, the drawn core; rules.py, the own check of LU.b and the wide-metal spacing; plot.py |
-| benches/ | ngspice decks, one a bench; carrier.sp is the steady-state carrier bench that aalder/carrier.py drives, and bridge.sp and railstep.sp are the block sweeps that aalder/modelbench.py drives |
+| benches/ | ngspice decks, one a bench; carrier.sp is the steady-state carrier bench that aalder/carrier.py drives, railloop.sp the step bench that aalder/railloop.py drives, and bridge.sp and railstep.sp are the block sweeps that aalder/modelbench.py drives |
 | aalder/ | The efficiency code, the carrier bench's search, the model (model.py) and its bench (modelbench.py), netlist flattening, the finger merge of the extraction, and the plots |
 | tests/ | Unit tests; tests/cases holds the inputs written for them, tests/faults the planted faults |
 | signoff/ | The configurations, the locked limits and the pending list |
