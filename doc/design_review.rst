@@ -459,8 +459,19 @@ signoff/pending.
      - The rail's loop through the PMOS tap, the tank and the store is
        missing from the loops.
      - Stability not shown.
-     - Not yet done.
-     - Open: loop_stability in signoff/pending.
+     - railloop steps the EMF by +10 % and back at 2.0 V peak with 1 mA,
+       and the load from 10 uA to 0.5 mA and back at 3.0 V peak, with the
+       core extracted and the generator still a schematic. At a fixed field
+       the link cannot carry 1 mA from 10 uA: at 3.0 V peak the rail fell
+       below 0.7 V and was still falling 8 us later, and a field that
+       carries 1 mA puts the pins near 3.7 V at 10 uA. The ring is the
+       rail's largest retreat after its first peak against its rise to it
+       (23 % for a second-order loop at 45 degrees, 100 % at none).
+     - Row rail_loop_ringing at ss_cold in CI, tt and ff_hot by
+       ``make railloop``. Single runs: 0 % at every corner, every step
+       settling within 10 % in 4.1 to 5.6 us with no overshoot. VBP hardly
+       moves within a step, so on this time scale the loop through the tap
+       is open, and the rail's response is the tank's and the store's.
    * - DR-14
      - The model's phases overlap where the transistors' do not.
      - Model error at ss_cold.
