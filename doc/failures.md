@@ -31,6 +31,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 - Seen: after a 1 V rail step at ss_cold, VSTORE - VCP is still 0.35 V short of its value 60 us later.
 - Cause: VBP is loaded by both R_Q, whose floating gates are held by C_in to the RF nodes, and the replica's only fast path is through the 7 Mohm divider. The boost watches VBP alone, which is pulled close to its target by R_Q, so it never fires.
 - Fix: none yet. Rail steps this large do not occur in the rows (the store is 1 nF), but the tap needs a lower-impedance drive. Listed in signoff/pending.
+- Since then: tapstep runs in CI as row pmos_tap_step, out of reach with three attempts. Single runs with the core extracted read 79 / 45 / 68 mV (tt / ss_cold / ff_hot), all in the tops, while VBN and VBP are back within 2 mV.
 
 ## PDH rose during a rail ramp without VDDL
 - Seen: PDH reached 0.8 to 1.12 V on a 20 us rail ramp at every corner, which would cut the bias right where READY is needed.
@@ -129,6 +130,9 @@ Figures come from single-bench runs (`signoff sim ... --samples 20`) at tt, ss_c
 ## CI cost
 - coldstart with `option reltol=1e-3` ran in 168 s against 925 s at tt, and printed a carrier of 1.635 V at PG against 1.631 V, but PG came at 53 us instead of 121 us: the rail's charge is the small difference of large forward and reverse currents, and the looser tolerance moved it. The bench keeps reltol 1e-4.
 - coldstart's EMF used the gain of 15 from an older vce bench, so the pins started near 1.4 V and rose at about 1.9 V/ms instead of 1.5 V at 2 V/ms, and PG came at 121 us at tt. With the gain of 14.05 that the bench itself shows at PG, PG comes at 69 / 65 / 85 us (tt / ss_cold / ff_hot), the carrier at PG reads 2, 8 and 1 mV higher, and the bench costs about 40 % less.
+
+- Tried for CI time on single chip runs at tt from a clean-clone run's deck: KLU instead of Sparse 1.3 read the same figures to six digits in 6 % less CPU time, but iq's operating point then failed with singular-matrix warnings and its transient fallback read 7.46 instead of 6.30 uA, so Sparse stays. reltol 3e-4 cut chip's CPU time by 31 % but moved VLOAD at the end by 1 % and the rail by 16 mV, and coldstart's time to PG from 28.9 to 24.0 us. A 1 ns step in the stress runs instead of 0.5 ns saved 30 % and read the settled hold 0.9 % higher. None was kept. A 20 ns step ceiling in chip, whose truncation error keeps the step under 1 ns while the carrier runs, read the same figures in 6 % less time and was kept.
+- The railstep sweeps of the model with the default truncation tolerance took half the time, but two of fourteen runs at tt ended short of their stop time with no error and no PG edge, so `trtol=1 chgtol=1e-16` stays.
 
 ## The model and its charge time
 Figures come from single runs of the model bench (`signoff sim signoff/aalder.toml model --corner C`) with the core extracted, unless a line says otherwise.
