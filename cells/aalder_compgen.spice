@@ -32,8 +32,13 @@ XCDP VCP VSTORE cap_cmim w=70u l=70u                          $ 7 pF against the
 Cw_vcp VCP VSS 20f                                            $ wire load
 
 * START-UP BOOST, NMOS SIDE
-XMSN SNN VBN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8          $ replica copy, takes over near VB - 50 mV
-XMSNL SNN IBG VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u          $ 25 nA pull-up
+* At ss and -40 C the string takes about 60 % of the mirror's current, so each
+* replica carries under 30 nA. The pull-ups are long to stay well under that.
+* At l=4u the stops sat only 10 and 16 mV under VB there (loopgen, schematic
+* generator), and 0.1 mV in one of 20 mismatch samples, where the NMOS boost
+* sat at its trip at rest and the loop kept 17 degrees of phase margin.
+XMSN SNN VBN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8          $ replica copy, stops the boost 30 to 125 mV under VB
+XMSNL SNN IBG VSTORE VSTORE sg13_hv_pmos w=0.5u l=8u          $ 15 nA pull-up, under a third of XMRN's current at ss -40 C
 XMSNR SNN READYB VSS VSS sg13_hv_nmos w=0.5u l=0.45u          $ holds the boost off while disabled
 XMBNI BNG SNN VSS VSS sg13_hv_nmos w=0.5u l=0.45u             $ minimum inverter
 XMBNJ BNG SNN VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u        $ minimum inverter
@@ -41,8 +46,8 @@ XMBN1 BN1 IBG VSTORE VSTORE sg13_hv_pmos w=80u l=4u ng=4      $ 4 uA boost mirro
 XMBN2 VCN BNG BN1 VSTORE sg13_hv_pmos w=2u l=0.4u             $ switch, small drop at 4 uA
 
 * START-UP BOOST, PMOS SIDE
-XMSP SNP VBP VSTORE VSTORE sg13_hv_pmos w=100u l=0.4u ng=10   $ replica copy, takes over near VB - 50 mV
-XMSPL SNP NDP VSS VSS sg13_hv_nmos w=0.5u l=4u                $ 37 nA pull-down
+XMSP SNP VBP VSTORE VSTORE sg13_hv_pmos w=100u l=0.4u ng=10   $ replica copy, stops the boost 40 to 110 mV under VB
+XMSPL SNP NDP VSS VSS sg13_hv_nmos w=0.5u l=8u                $ 18 nA pull-down, under a third of XMRP's current at ss -40 C
 XMSPR SNP READY VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u      $ holds the boost off while disabled
 XMBPI BPG SNP VSS VSS sg13_hv_nmos w=0.5u l=0.45u             $ minimum inverter
 XMBPJ BPG SNP VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u        $ minimum inverter

@@ -184,3 +184,10 @@ Figures come from single-bench runs (`signoff sim ... --corner C`) with the core
 - The ramp's start-up at ss_cold was not the core's headroom or READY's levels: a DC sweep of the forced core raises READY from a 0.80 V rail. The rail couples about 8 fF onto armed, which lifted it against XC1's 37 fF to 0.145 V at a 0.8 V rail. XMP12, near its threshold at ss and -40 C, then injected 30 nA into about 0.7 pF of nbias, and the core took off only near a 0.87 V rail. A wider XMP12 coupled more and gained nothing. XC1 is now about 150 fF, armed stays near 0.05 V, the core takes off near 0.79 V, and the ramp's start-up reads 2.81 / 8.00 / 0.83 us (doc/attempts/bias_startup-2.md).
 - On a 2 ms ramp at ff_hot (biasramp) armed follows the rail from about a 0.3 V rail while IBC is near 0.1 nA, so leakage stops the injector before the core starts. The core starts from its own leakage and READY rises at a 0.613 V rail, the same in the committed and the changed cell.
 - Cutting the injection by a sense of nbias on armed itself stopped it on the 100 us ramp before the core could hold its current, and READY never rose at tt and ss_cold. The release now has an injector of its own, so the ramp's injector keeps its stop from the core's copy alone.
+
+## The generator's boost stopped too close to its tap
+Figures come from single runs of loopgen and biasstart (`signoff sim`), schematic blocks with the core extracted.
+
+- The NMOS boost relaxed into an oscillation in pgth mismatch samples at ss_cold (VCN swinging 144 mV peak to peak in one). At ss and -40 C the string takes about 60 % of XMPN's current, so XMRN carries 29 nA, and XMSNL's 0.5/4 um pull-up gave 18.6 nA. The boosts therefore stopped only 10 (NMOS) and 16 mV (PMOS) under VB, and over 20 mismatch samples the NMOS stop was 0.1 to 19 mV. In the 0.1 mV sample the boost sat at its trip at rest and the NMOS loop kept 17 degrees of phase margin.
+- XMSNL and XMSPL are now 0.5/8 um. The stops are 30 / 71 / 123 mV (NMOS) and 41 / 73 / 108 mV (PMOS) at ss_cold / tt / ff_hot, 20 to 40 and 29 to 51 mV over 20 samples at ss_cold, with at least 97 degrees of phase margin. The boost acts about 2 us later, so the taps settle within 50 mV after READY in 3.5 instead of 2.4 us at tt and 7.9 instead of 6.3 us at ss_cold. taps and pgth did not move.
+- The generator's operating point at ss_cold failed from the default start, and the transient fallback left the taps unsettled (ratio 0.67 instead of 0.60). loopgen sets nodesets near the ss_cold levels, the boosts' inverters at rest and `rshunt=1e13`; `rshunt=1e11` also converged but moved the PMOS ratio by 1 %. Every `alter` makes the next operating point start from scratch, so the deck runs its own `op` after each.
