@@ -380,8 +380,22 @@ signoff/pending.
    * - RV-11
      - No loop has a loop-gain run or a step response.
      - Stability not shown.
-     - Not yet done.
-     - Open: loop_stability in signoff/pending.
+     - One bench a loop. The loop gain comes from two AC runs with a test
+       current into each of two nodes of the loop, T = -Z_AB Z_BA / (Z_AA
+       Z_BB), since no wire of these loops can be cut from outside its
+       block; a version that held the return node at AC ground gave the
+       same to 0.01 dB. Each bench adds a step transient. The generator's
+       boost pull-ups went from 4 to 8 um long (doc/failures.md).
+     - Rows at three corners, single runs (tt / ss_cold / ff_hot): the
+       beta multiplier's largest loop gain 0.51 / 0.50 / 0.53 (under 0.71)
+       with no overshoot on a 10 nA kick; phase margin of the NMOS and PMOS
+       replicas 114 / 117 / 113 and 116 / 117 / 116 degrees, one boost
+       turn-on after a tap kick, and the boosts' stops 20 to 40 and 29 to
+       51 mV under their taps over 20 samples at ss_cold, where before the
+       fix one sample stopped at 0.1 mV with 17 degrees of margin; the
+       switch's gate drive 94 / 95 / 94 degrees at its plateau, its loop
+       gain under 1 once fully on, one crossing of 99 % of VLOAD; the
+       comparator one PG edge each way at 0.1 mV/us.
    * - RV-12
      - Three out-of-reach records stop short of the standard fixes.
      - Open rows weakly argued.
