@@ -32,6 +32,8 @@ Each entry is a failure met while building the first whole circuit, with its cau
 - Cause: VBP is loaded by both R_Q, whose floating gates are held by C_in to the RF nodes, and the replica's only fast path is through the 7 Mohm divider. The boost watches VBP alone, which is pulled close to its target by R_Q, so it never fires.
 - Fix: none yet. Rail steps this large do not occur in the rows (the store is 1 nF), but the tap needs a lower-impedance drive. Listed in signoff/pending.
 - Since then: tapstep runs in CI as row pmos_tap_step, out of reach with three attempts. Single runs with the core extracted read 79 / 45 / 68 mV (tt / ss_cold / ff_hot), all in the tops, while VBN and VBP are back within 2 mV.
+- Cause, in detail: the replica holds VBP, so the current that the floating gates return through R_Q flows through the string's upper leg (about 4.4 Mohm) and offsets VCP. VCP then moves the gates again through both C_c (12 pF), and the tops settle with about R_Q*C_T + R_up*2*C_c, 80 to 95 us at tt. The RF nodes creep for tens of microseconds after each step with the carrier off, and their current through C_in lands on VCP the same way, which held VSTORE - VCP near 0.83 V at the 2.0 V rail (tapstep with more nodes saved, tt, core extracted).
+- Tried since: a PMOS side scaled 2.5 times (string, replica and sink) met the row at 38.8 / 42.3 / 15.9 mV and every generator row, but moved vce at tt from 89.09 to 89.46 %. The vce runs end 6.6 us after the carrier's onset, while the PMOS tap is still recovering from it, and the faster tap recovers sooner. Two of 20 loopgen samples at tt also stopped on a timestep as the PMOS boost turned on. Not kept (doc/attempts/pmos_tap_step-4 and -5).
 
 ## PDH rose during a rail ramp without VDDL
 - Seen: PDH reached 0.8 to 1.12 V on a 20 us rail ramp at every corner, which would cut the bias right where READY is needed.
