@@ -423,7 +423,12 @@ ASLEEP_LIMIT_S = 60e-6
 TAP_MV = 5.0
 ENTRY_S = 6e-6
 PROBE_S = 4e-6
-SETTLED_MV = 2.0
+# Asleep, the sleep pump moves the PMOS taps and gates for over 100 us, and the
+# rail follows. In one asleep run at ss_cold given 250 us, a 2 mV step a chunk
+# came at 115 us, where the worst pair read 3.05 V, still rising by about
+# 1 mV/us but under the 3.14 V of the run's first microseconds. 4 mV stops that
+# run near 30 us.
+SETTLED_MV = 4.0
 PINS_PEAK = "vecmax(abs(v(rf_p)[{chunk}] - v(rf_n)[{chunk}]))"
 TAP_CHECKS = ("mean(v(vstore)[{chunk}] - v(xdut.vbp)[{chunk}])", "mean(v(xdut.vbn)[{chunk}])")
 ASLEEP_CHECKS = (PINS_PEAK, "vecmax(v(vstore)[{chunk}])", "vecmax(v(xdut.xrect.fgp1)[{chunk}])", "vecmax(v(xdut.xrect.fgp2)[{chunk}])",
