@@ -425,9 +425,8 @@ ENTRY_S = 6e-6
 PROBE_S = 4e-6
 # Asleep, the sleep pump moves the PMOS taps and gates for over 100 us, and the
 # rail follows. In one asleep run at ss_cold given 250 us, a 2 mV step a chunk
-# came at 115 us, where the worst pair read 3.05 V, still rising by about
-# 1 mV/us but under the 3.14 V of the run's first microseconds. 4 mV stops that
-# run near 30 us.
+# came only at 115 us, where the worst pair read 3.05 V and still rose by about
+# 1 mV/us. 4 mV stops such a run near 30 us, short of that level.
 SETTLED_MV = 4.0
 PINS_PEAK = "vecmax(abs(v(rf_p)[{chunk}] - v(rf_n)[{chunk}]))"
 TAP_CHECKS = ("mean(v(vstore)[{chunk}] - v(xdut.vbp)[{chunk}])", "mean(v(xdut.vbn)[{chunk}])")

@@ -136,7 +136,7 @@ Figures come from single-bench runs (`signoff sim ... --samples 20`) at tt, ss_c
 - Tried for CI time on single chip runs at tt from a clean-clone run's deck: KLU instead of Sparse 1.3 read the same figures to six digits in 6 % less CPU time, but iq's operating point then failed with singular-matrix warnings and its transient fallback read 7.46 instead of 6.30 uA, so Sparse stays. reltol 3e-4 cut chip's CPU time by 31 % but moved VLOAD at the end by 1 % and the rail by 16 mV, and coldstart's time to PG from 28.9 to 24.0 us. A 1 ns step in the stress runs instead of 0.5 ns saved 30 % and read the settled hold 0.9 % higher. None was kept. A 20 ns step ceiling in chip, whose truncation error keeps the step under 1 ns while the carrier runs, read the same figures in 6 % less time and was kept.
 - The railstep sweeps of the model with the default truncation tolerance took half the time, but two of fourteen runs at tt ended short of their stop time with no error and no PG edge, so `trtol=1 chgtol=1e-16` stays.
 
-- After the bias's repairs the stress search at ss_cold took three runs instead of one and ended on another state, and the asleep run then did not settle within its 60 us at 2 mV a chunk, so the bench failed. Given 250 us, the run settled at 115 us: the sleep pump keeps moving the PMOS taps and gates asleep, and the rail follows at about 1 mV/us. Its worst pair read 3.14 V in the first microseconds, fell to 2.92 V and rose again to 3.05 V at 115 us. The asleep run now stops at 4 mV a chunk, near 26 us at ss_cold, and reads the pair at the run's start, above what the longer run found later.
+- After the bias's repairs the stress search at ss_cold took three runs instead of one and ended on another state, and the asleep run then did not settle within its 60 us at 2 mV a chunk, so the bench failed. Given 250 us, the run settled at 115 us: the sleep pump keeps moving the PMOS taps and gates asleep, and the rail follows at about 1 mV/us. Its worst pair read 3.14 V in the first microseconds, fell to 2.92 V and rose again to 3.05 V at 115 us. The asleep run now stops at 4 mV a chunk, near 26 us at ss_cold, where it read 2.85 V against 3.10 V at PD entry. It can stop short of the settled asleep level, which is open in signoff/pending (stress_asleep_settling).
 
 ## The model and its charge time
 Figures come from single runs of the model bench (`signoff sim signoff/aalder.toml model --corner C`) with the core extracted, unless a line says otherwise.
