@@ -22,9 +22,9 @@ LEGS = {1: "rf_p", 2: "rf_n"}
 # amplitude at each corner, read from earlier runs; the search corrects both,
 # and a corner not listed starts from the typical one. The stress case starts
 # its rail high on purpose, since it takes the rail as it comes.
-CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.754, 0.891), "ss_cold": (12.22, 0.909), "ff_hot": (12.51, 0.886)}},
-         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (6.913, 0.82), "ss_cold": (6.85, 0.840), "ff_hot": (7.01525, 0.79)}},
-         "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (13.08, 0.95), "ss_cold": (13.30, 0.95), "ff_hot": (13.10, 0.95)},
+CASES = {"vce": {"amplitude": 1.8, "iload": 100e-6, "guess": {"tt": (12.754, 0.891), "ss_cold": (12.39444, 0.908772), "ff_hot": (12.67758, 0.886)}},
+         "pce": {"amplitude": 2.0, "iload": 1e-3, "guess": {"tt": (7.055346, 0.82), "ss_cold": (6.918716, 0.840), "ff_hot": (7.01525, 0.79)}},
+         "stress": {"amplitude": 3.0, "iload": 0.0, "guess": {"tt": (13.38354, 0.95), "ss_cold": (14.66742, 0.95), "ff_hot": (13.25058, 0.95)},
                     "unsettled": True}}
 CARRIER_HZ = 13.56e6
 RUN = {"thold": 1e-9, "tramp": 0.0}
@@ -235,6 +235,14 @@ def settled_mv(result, iload):
     return max(5 * result["vstore_v"], 0.02 * iload * result["window_us"] * 1e-6 / STORE_F * 1e3)
 
 
+# Each run starts its taps from the DC operating point, and the carrier's onset
+# pulls the PMOS tap off its level. At ss_cold the boost then leaves the last
+# 40 mV to the slow tops, and the rail still drifted 16 mV over the last 20 of
+# 90 cycles in every run of a search, so a run that has not settled is
+# followed by a longer one.
+SEARCH_CYCLES = 90
+
+
 def first_guess(case, corner):
     """(EMF, rail) that the search starts from at a corner."""
     gain, share = case["guess"].get(corner, case["guess"]["tt"])
@@ -257,14 +265,16 @@ def search(setting, case, legs, runs=8):
     target, iload = case["amplitude"], case["iload"]
     emf, rail = first_guess(case, setting["corner"])
     tried, low, high = [], None, None
+    cycles = SEARCH_CYCLES
     for run in range(runs):
-        params = {"emf": emf, "vst": rail, "iload": iload, "pdv": 0, "tpd": 1e-9, "tstop": 90 * period}
+        params = {"emf": emf, "vst": rail, "iload": iload, "pdv": 0, "tpd": 1e-9, "tstop": cycles * period}
         result = figures(simulate(setting, params, f"s{run}", VECTORS, legs, AWAKE), iload > 0)
         amplitude = result["amplitude_v"]
         tried.append((params, result))
         steady = abs(result["drift_mv"]) <= settled_mv(result, iload) or case.get("unsettled", False)
         if not steady:
             rail = result["end_v"] * target / amplitude
+            cycles = min(2 * cycles, 4 * SEARCH_CYCLES)
         elif abs(amplitude - target) <= 0.01 * target:
             return params, result
         if steady and amplitude < target and (low is None or emf > low[0]):

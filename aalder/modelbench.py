@@ -14,7 +14,7 @@ PERIOD = 1 / carrier.CARRIER_HZ
 # small changes of EMF and starting rail (at tt 0.1440 V gave 1.966 V and
 # 0.1433 V 1.990 V in the clean-clone run), so its search took up to six runs.
 # Each guess is the EMF and rail of the run that the search kept there.
-CHARGED = {"amplitude": 2.0, "iload": 0.0, "guess": {"tt": (13.956, 0.92509), "ss_cold": (13.48, 0.921), "ff_hot": (13.70, 0.920)}}
+CHARGED = {"amplitude": 2.0, "iload": 0.0, "guess": {"tt": (14.14317, 0.92509), "ss_cold": (13.48, 0.921), "ff_hot": (13.70, 0.920)}}
 COLD = {"rf_p": "v(RF_P)", "rf_n": "v(RF_N)", "vstore": "v(VSTORE)", "pg": "v(PG)", "ready": "v(xdut.READY)",
         "fgn": "v(xdut.xrect.fgn1)", "fgp": "v(xdut.xrect.fgp1)", "vbn": "v(xdut.VBN)", "vbp": "v(xdut.VBP)"}
 BRIDGE = {"rf_p": "v(RF_P)", "rf_n": "v(RF_N)", "i_p": "i(VIP)", "i_n": "i(VIN)", "vstore": "v(VSTORE)", "i_out": "i(VOUT)",
