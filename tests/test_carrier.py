@@ -25,7 +25,9 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 def test_first_guess_follows_the_corner():
     emf, rail = carrier.first_guess(carrier.CASES["vce"], "ss_cold")
-    assert emf == pytest.approx(1.8 / 12.22) and rail == pytest.approx(0.909 * 1.8)
+    gain, share = carrier.CASES["vce"]["guess"]["ss_cold"]
+    assert emf == pytest.approx(1.8 / gain) and rail == pytest.approx(share * 1.8)
+    assert emf != pytest.approx(carrier.first_guess(carrier.CASES["vce"], "tt")[0])
     assert carrier.first_guess(carrier.CASES["vce"], "sf_hot") == carrier.first_guess(carrier.CASES["vce"], "tt")
 
 
