@@ -195,3 +195,4 @@ Figures come from single runs of loopgen and biasstart (`signoff sim`), schemati
 - The NMOS boost relaxed into an oscillation in pgth mismatch samples at ss_cold (VCN swinging 144 mV peak to peak in one). At ss and -40 C the string takes about 60 % of XMPN's current, so XMRN carries 29 nA, and XMSNL's 0.5/4 um pull-up gave 18.6 nA. The boosts therefore stopped only 10 (NMOS) and 16 mV (PMOS) under VB, and over 20 mismatch samples the NMOS stop was 0.1 to 19 mV. In the 0.1 mV sample the boost sat at its trip at rest and the NMOS loop kept 17 degrees of phase margin.
 - XMSNL and XMSPL are now 0.5/8 um. The stops are 30 / 71 / 123 mV (NMOS) and 41 / 73 / 108 mV (PMOS) at ss_cold / tt / ff_hot, 20 to 40 and 29 to 51 mV over 20 samples at ss_cold, with at least 97 degrees of phase margin. The boost acts about 2 us later, so the taps settle within 50 mV after READY in 3.5 instead of 2.4 us at tt and 7.9 instead of 6.3 us at ss_cold. taps and pgth did not move.
 - The generator's operating point at ss_cold failed from the default start, and the transient fallback left the taps unsettled (ratio 0.67 instead of 0.60). loopgen sets nodesets near the ss_cold levels, the boosts' inverters at rest and `rshunt=1e13`; `rshunt=1e11` also converged but moved the PMOS ratio by 1 %. Every `alter` makes the next operating point start from scratch, so the deck runs its own `op` after each.
+- With the longer pull-ups the vce search at ss_cold found no steady run in eight (clean-clone run at faba2b5). Each run starts its taps from the DC operating point, and the carrier's onset pulled VSTORE - VBP from about 0.55 to 0.23 V. The boost, which now stops 40 mV short, left the rest to the slow tops, so the rail rose and fell back, and every 90-cycle run drifted 14 to 17 mV over its last 20 cycles against the 8 mV allowed. Carrying the taps' means into the next run's .ic made the pce search at tt wander instead, since the tops' means are not their settled levels. A run that has not settled is now followed by one twice as long, and at ss_cold the second, 180-cycle run drifted 3.4 mV and read 91.11 % (single run).
