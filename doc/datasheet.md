@@ -90,6 +90,33 @@ Every figure below is from the clean-clone run of `.ci/run` that the README name
 
 The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to each PMOS floating gate, which the carrier bench prints from the extraction (fgn1_wiring_ff, fgp1_wiring_ff).
 
+## Stability and start-up
+
+The macro has five feedback loops, and each has rows at tt, ss_cold and ff_hot. The four inside the blocks run on their block with its next stages as loads. Their loop gain comes from two AC runs with a test current into each of two nodes of the loop, so that no wire is cut and the loading stays as it is, and each bench adds a step transient. The fifth, the rail's loop through the PMOS tap, the tank and the store, is shown by steps of the whole macro with the carrier running.
+
+| Loop | Figure | tt / ss_cold / ff_hot | Limit | Bench |
+|---|---|---|---|---|
+| Beta multiplier, a positive loop | largest loop gain from 1 Hz to 1 GHz, started, injector in | 0.51 / 0.50 / 0.53 | at most 0.71 | loopbias |
+| NMOS and PMOS replicas with their boosts | phase margin, taps settled | 114 / 117 / 113 and 116 / 117 / 116 deg | at least 45 deg | loopgen |
+| Boosts' stop under their taps | 20 mismatch samples, ss_cold | 20 to 40 mV and 29 to 51 mV | at least 15 mV | loopgen |
+| Load switch's gate drive | phase margin at its plateau, 15 kohm and 100 pF on VLOAD | 94 / 95 / 94 deg | at least 45 deg | loopsw |
+| Comparator with its hysteresis | PG edges as the rail crosses each threshold at 0.1 mV/us | 1 each way | exactly 1 | loopcomp |
+| Rail through the PMOS tap, tank and store | rail's retreat after its first peak, against its rise | 0 % at ss_cold | at most 20 % | railloop |
+
+Fully on, the switch's loop gain stays under 1 at every frequency. Each boost turns on once after a kick of its tap. The rail's steps are +10 % and -9 % of the EMF at 2.0 V peak with 1 mA, and 10 uA to 0.5 mA and back at 3.0 V peak. No fixed field in the specified range carries a step from 10 uA to 1 mA: at 3.0 V peak the rail fell below 0.7 V, and a field that carries 1 mA puts the pins near 3.7 V at 10 uA. Every step settled within 10 % in 4.1 to 5.6 us with no overshoot at every corner (`make railloop`, single runs). Within a step VBP hardly moves, so on that time scale the loop through the tap is open and the rail follows the tank and the store. These benches run with the core extracted and the generator, like the other blocks, as a schematic.
+
+The beta multiplier is the macro's one self-biased block. On a 100 us rail ramp its start-up counts from the rail at which a copy of the core with its start forced first carries half of its final current (a DC sweep in the same deck), and after a PD release from the release, in both cases up to READY.
+
+| Start-up | Conditions | tt / ss_cold / ff_hot | Limit | Bench |
+|---|---|---|---|---|
+| Bias on a rail ramp | 100 us ramp, from the core's half-current rail to READY | 2.81 / 8.00 / 0.83 us | at most 10 us | biasstart |
+| Bias after a PD release | release to READY | 3.95 / 7.81 / 1.93 us | at most 10 us | biasstart |
+| IBC after a PD release | peak against the final value | 109 / 113 / 115 % | at most 150 % | biasstart |
+| Bias on a slow ramp | 2 ms ramp, rail at READY, ff_hot | 0.613 V | at most 1.05 V | biasramp |
+| Taps after a rail step | 2.0 to 3.0 V, error 60 us later | 73 / 41 / 67 mV | at most 50 mV, unmet | tapstep |
+
+A separate injector starts the core after a PD release and is stopped by a sense of nbias near half the final current, so IBC no longer overshoots to three times its value. On the 2 ms ramp at ff_hot, leakage sets the ramp injector's stop from about a 0.3 V rail, before the core starts, and the core then starts from its own leakage near a 0.60 V rail. After a rail step the gate taps VBN and VBP are back within 2 mV at every corner, and the error of the tapstep row is in the replicas' tops, which reach the floating gates only through C_c.
+
 ## Model
 
 aalder/model.py is a behavioural model of the macro in numpy and scipy. Its parameters are fitted at each corner from block sweeps that the model bench runs on the extracted core, and it is compared with the transistors on one figure, the time to charge a 1 nF store from 0 V to power-good at 2.0 V peak.
@@ -148,7 +175,9 @@ From -40 to 105 C at tt the rising threshold moves from 1.5028 to 1.5016 V and t
 
 - A 20 us carrier loss asleep drains 252 / 205 / 263 mV from a 1 nF store (chip), against 3.8 mV at tt in the clean-clone run before the sleep pump. With the PMOS side compensated asleep, the bridge and the cold-start pair pass charge back into the coil for about 1.5 us as the tank rings down, and the bridge then leaks about 1.7 uA until its gates are back at their taps (single chip runs at tt); the awake macro loses about 100 to 140 pC in the same ring-down. The specification sets no hold-up figure; the item is open in signoff/pending.
 - The rail dips to 1.332 V at ff_hot when a 15 kohm load connects at power-good, 88 mV above the falling threshold, against the 1.40 V that row pg_load_margin asks. The dip comes from the tuned coil's source impedance, not from the switch.
-- READY rises at 51 / 61 / 42 % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened. IBC peaks at about three times its final value for 1 us after a PD release, while READY is still low.
-- 60 us after a 2.0 to 3.0 V rail step, the replicas' tops are still 79 / 45 / 68 mV (tt / ss_cold / ff_hot) off their levels, against the 50 mV that row pmos_tap_step asks; VCP is the slow one. The gate taps VBN and VBP, where the floating gates rest, are back within 2 mV at every corner (tapstep, single runs with the core extracted).
+- READY rises at 51 / 61 / 42 % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened.
+- 60 us after a 2.0 to 3.0 V rail step, the replicas' tops are still 73 / 41 / 67 mV (tt / ss_cold / ff_hot) off their levels, against the 50 mV that row pmos_tap_step asks; VCP is the slow one. The gate taps VBN and VBP, where the floating gates rest, are back within 2 mV at every corner. The current that the floating gates return through R_Q flows through the string's upper leg and offsets VCP, which settles in 80 to 95 us at tt. A PMOS side scaled 2.5 times met the row but moved vce and pce (doc/attempts/pmos_tap_step-5.md).
+- Asleep at full field the sleep pump keeps the PMOS taps, the gates and the rail moving for over 100 us. The stress bench's asleep case stops near 26 us at ss_cold; a run given 250 us read 3.05 V on the worst pair at 115 us, still rising by about 1 mV/us, under the 3.10 V at PD entry.
+- The vce and pce searches read 90-cycle runs that start their taps from the DC operating point, while the PMOS tap is still recovering from the carrier's onset. How far the figures move once the taps have settled is not measured yet.
 - The model meets its charge-time row at its one fitting point (2.3 to 3.5 %). At operating points that it was not fitted on, a review of an earlier version found it 29 to 46 % off in charge time and up to 47 points off in VCE, and the records' curves stand beside transistor points for that reason.
 - The items still open are listed in signoff/pending.
