@@ -16,43 +16,58 @@ The rectifier core (aalder_rect: pass devices, control capacitors and R_Q) is dr
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` (`make chip`, then `make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at the commit that precedes the documents' last update; it took 19 min 44 s on eight cores and 110.6 CPU-minutes, within the 120 that CI allows. An earlier clean-clone run, whose model and pce searches took five more runs before they found the same operating points, gave the same figures in 118.9 CPU-minutes. The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples, or the sigma of those samples where the row is held to a sigma. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending; pg_load_margin, bias_ready_level and bias_release_overshoot are marked out of reach in signoff/aalder.toml with their attempts in doc/attempts. The macro's configuration therefore ends SIGNOFF OPEN, not signed off. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS. Of the four planted faults in tests/faults, three fail their rows in that run (two in circuits, one in the layout); the fourth, a divider tap one unit low, no longer leaves pg_falling's window and is listed as a miss in signoff/pending.
+The figures come from one clean-clone run of `.ci/run` (`make chip`, then `make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at commit 2a188b4, which precedes the documents' last update; it took 21 min 32 s on eight cores and 110.95 CPU-minutes, within the 120 that CI allows but over the 85 that would leave room for the drawn blocks (signoff/pending, ci_budget_lines). The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples, or the sigma of those samples where the row is held to a sigma. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending; bias_ready_level, pg_load_margin and pmos_tap_step are marked out of reach in signoff/aalder.toml with their attempts in doc/attempts. The macro's configuration therefore ends SIGNOFF OPEN, not signed off. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS. Of the four planted faults in tests/faults, three fail their rows in that run (two in circuits, one in the layout); the fourth, a divider tap one unit low, no longer leaves pg_falling's window and is listed as a miss in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vce | min 65 % | 89.07 | 91.03 | 88.52 | vce |
-| vce_stretch (stretch) | min 80 % | 89.07 | - | - | vce |
-| pce | min 55 % | 79.1 | 78.82 | 77.42 | pce |
-| cold_start | max 2 V | 1.651 | 1.658 | 1.656 | coldstart |
-| pg_threshold | min 1.44, max 1.56 V | 1.497 to 1.507 (20 samples) | 1.498 to 1.509 (20 samples) | 1.497 to 1.506 (20 samples) | pgth |
-| pd_current | max 1 uA | - | - | 0.1664 | pdcurrent |
+| vce | min 65 % | 89.09 | 91.1 | 87.94 | vce |
+| vce_stretch (stretch) | min 80 % | 89.09 | - | - | vce |
+| pce | min 55 % | 79.91 | 78.88 | 77.46 | pce |
+| cold_start | max 2.0 V | 1.65 | 1.657 | 1.656 | coldstart |
+| pg_threshold | min 1.44, max 1.56 V | 1.497 to 1.515 (20 samples) | 1.498 to 1.516 (20 samples) | 1.496 to 1.513 (20 samples) | pgth |
+| pd_current | max 1.0 uA | - | - | 0.1664 | pdcurrent |
 | pd_current_stretch (stretch) | max 0.1 uA | 0.07379 | - | - | pdcurrent |
-| wakeup | max 20 us | 5.717 | 12.23 | 2.439 | wakeup |
-| iq | max 10 uA | 6.302 | - | - | iq |
-| device_stress | max 3.6 V | 3.167 | 3.163 | 3.167 | stress |
-| function_tt | min 1.5 V | 1.848 | - | - | chip |
-| function | min 1.5 V | 1.848 | 1.905 | 1.822 | chip |
-| bias_startup | max 10 us | 2.494 | 4.687 | 1.275 | biasstart |
-| model_charge_time | max 15 % | 2.314 | 2.319 | 3.481 | model |
-| load_held_off | min -0.1, max 0.1 V | 0.009233 | 0.009504 | 0.01189 | chip |
-| load_off_asleep | min -0.1, max 0.1 V | 0.0009977 | 0.0009547 | 0.001018 | chip |
+| wakeup | max 20 us | 7.753 | 11.39 | 3.504 | wakeup |
+| iq | max 10 uA | 6.263 | - | - | iq |
+| device_stress | max 3.6 V | 3.122 | 3.105 | 3.08 | stress |
+| function_tt | min 1.5 V | 1.865 | - | - | chip |
+| function | min 1.5 V | 1.865 | 1.926 | 1.847 | chip |
+| bias_startup | max 10 us | 3.955 | 7.996 | 1.931 | biasstart |
+| model_charge_time | max 15 % | 0.6129 | 2.149 | 3.374 | model |
+| bias_loop_gain | max 0.71 | 0.5127 | 0.5042 | 0.5306 | loopbias |
+| bias_loop_step | max 10 % | 0 | 0 | 0 | loopbias |
+| gen_n_phase_margin | min 45 deg | 113.9 | 116.6 | 112.6 | loopgen |
+| gen_p_phase_margin | min 45 deg | 116.2 | 117.2 | 115.8 | loopgen |
+| gen_n_boost_stop | min 15 mV | - | 19.8 to 40 (20 samples) | - | loopgen |
+| gen_p_boost_stop | min 15 mV | - | 29.25 to 51.26 (20 samples) | - | loopgen |
+| gen_n_boost_once | max 1 | 1 | 1 | 1 | loopgen |
+| gen_p_boost_once | max 1 | 1 | 1 | 1 | loopgen |
+| switch_phase_margin | min 45 deg | 94.41 | 94.98 | 93.9 | loopsw |
+| switch_single_crossing | min 1, max 1 | 1 | 1 | 1 | loopsw |
+| comp_single_rise | min 1, max 1 | 1 | 1 | 1 | loopcomp |
+| comp_single_fall | min 1, max 1 | 1 | 1 | 1 | loopcomp |
+| rail_loop_ringing | max 20 % | - | 0 | - | railloop |
+| load_held_off | min -0.1, max 0.1 V | 0.009227 | 0.009467 | 0.01189 | chip |
+| load_off_asleep | min -0.1, max 0.1 V | 0.0009889 | 0.0007821 | 0.001026 | chip |
 | pg_falling | min 1.2, max 1.4 V | 1.241 | 1.228 | 1.244 | pgfall |
-| pg_single_rise | min 1, max 1| 1 | 1 | 1 | pgload |
-| wake_from_sleep | max 20 us | 6.51 | 12.3 | 3.261 | wakeslept |
+| pg_single_rise | min 1, max 1 | 1 | 1 | 1 | pgload |
+| wake_from_sleep | max 20 us | 5.941 | 10.28 | 4.086 | wakeslept |
 | ls_powerup_low | max 0.5 V | - | 0.3395 to 0.3734 (20 samples) | - | lsw |
-| wakeup_low_rail | max 20 us | - | 11.56 to 14.35 (20 samples) | - | wakelow |
-| wake_below_threshold | max 0.1 V | 5.593e-05 | 4.544e-05 | 0.000138 | wakebelow |
-| ready_mismatch | max 1.15 V | 0.7053 to 0.7518 (20 samples) | 0.8073 to 0.9591 (20 samples) | 0.6086 to 0.6426 (20 samples) | readylevel |
-| taps_level_n (sigma of 20 samples) | max 15 mV | 4.433 | 7.514 | 3.414 | taps |
-| taps_level_p (sigma of 20 samples) | max 15 mV | 5.702 | 9.722 | 4.22 | taps |
-| taps_ratio_n | min 0.57, max 0.63| 0.599 to 0.6016 (20 samples) | 0.599 to 0.6016 (20 samples) | 0.599 to 0.6015 (20 samples) | taps |
-| taps_ratio_p | min 0.57, max 0.63| 0.5988 to 0.6005 (20 samples) | 0.5989 to 0.6005 (20 samples) | 0.5985 to 0.6002 (20 samples) | taps |
+| wakeup_low_rail | max 20 us | - | 10.43 to 16.36 (20 samples) | - | wakelow |
+| wake_below_threshold | max 0.1 V | 7.512e-05 | 3.523e-05 | 9.278e-05 | wakebelow |
+| ready_mismatch | max 1.15 V | 0.7009 to 0.729 (20 samples) | 0.8015 to 0.8391 (20 samples) | 0.6058 to 0.6244 (20 samples) | readylevel |
+| taps_level_n (sigma of 20 samples) | max 15 mV | 4.433 | 7.689 | 3.413 | taps |
+| taps_level_p (sigma of 20 samples) | max 15 mV | 5.702 | 9.723 | 4.219 | taps |
+| taps_ratio_n | min 0.57, max 0.63 | 0.599 to 0.6016 (20 samples) | 0.599 to 0.6016 (20 samples) | 0.599 to 0.6015 (20 samples) | taps |
+| taps_ratio_p | min 0.57, max 0.63 | 0.5988 to 0.6005 (20 samples) | 0.5989 to 0.6005 (20 samples) | 0.5985 to 0.6002 (20 samples) | taps |
 | comp_bias_loss | max 5 us | 1.96 | 2.165 | 1.638 | biasloss |
-| bias_ready_level (missed, pending) | min 85 % | 51.42 | 60.92 | 42.19 | readylevel |
-| bias_release_overshoot (missed, pending) | max 150 % | 323.7 | 279.6 | 378.9 | biasstart |
-| pg_load_margin (missed, pending) | min 1.4 V | 1.351 | 1.387 | 1.332 | pgload |
-| load_held_off_ramp | min -0.1, max 0.1 V | 0.02067 | 0.01936 | 0.03246 | biasstart |
-| vce, drawn-core configuration | min 65 % | 89.07 | 91.03 | 88.52 | vce (aalder_rect.toml) |
+| bias_ready_level (missed, out of reach) | min 85 % | 51.4 | 60.77 | 42.16 | readylevel |
+| bias_release_overshoot | max 150 % | 109 | 112.7 | 115.1 | biasstart |
+| bias_slow_ramp | max 1.05 V | - | - | 0.6125 | biasramp |
+| pg_load_margin (missed, out of reach) | min 1.4 V | 1.351 | 1.388 | 1.332 | pgload |
+| pmos_tap_step (missed, out of reach) | max 50 mV | 73.27 | 41.46 | 66.94 | tapstep |
+| load_held_off_ramp | min -0.1, max 0.1 V | 0.02067 | 0.01933 | 0.03246 | biasstart |
+| vce, drawn-core configuration | min 65 % | 89.09 | 91.1 | 87.94 | vce (aalder_rect.toml) |
 
 ## Use
 

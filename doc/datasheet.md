@@ -60,39 +60,39 @@ Every figure below is from the clean-clone run of `.ci/run` that the README name
 
 | Parameter | Conditions | Value | Limit | Bench |
 |---|---|---|---|---|
-| Voltage conversion efficiency | 1.8 V peak, 100 uA from VSTORE | 89.1 / 91.0 / 88.5 % | at least 65 % | vce |
-| Voltage conversion efficiency, drawn-core configuration | as above, signoff/aalder_rect.toml | 89.1 / 91.0 / 88.5 % | at least 65 % | vce |
-| Power conversion efficiency | 2.0 V peak, 1 mA from VSTORE | 79.1 / 78.8 / 77.4 % | at least 55 % | pce |
-| Carrier peak at power-good, cold start | empty rail, quiescent load, carrier from 1.60 V peak at 3 V/ms | 1.651 / 1.658 / 1.656 V | at most 2.0 V | coldstart |
-| Rising power-good threshold | 20 mismatch samples a corner | 1.497 to 1.509 V | 1.44 to 1.56 V | pgth |
+| Voltage conversion efficiency | 1.8 V peak, 100 uA from VSTORE | 89.1 / 91.1 / 87.9 % | at least 65 % | vce |
+| Voltage conversion efficiency, drawn-core configuration | as above, signoff/aalder_rect.toml | 89.1 / 91.1 / 87.9 % | at least 65 % | vce |
+| Power conversion efficiency | 2.0 V peak, 1 mA from VSTORE | 79.9 / 78.9 / 77.5 % | at least 55 % | pce |
+| Carrier peak at power-good, cold start | empty rail, quiescent load, carrier from 1.60 V peak at 3 V/ms | 1.650 / 1.657 / 1.656 V | at most 2.0 V | coldstart |
+| Rising power-good threshold | 20 mismatch samples a corner | 1.496 to 1.516 V | 1.44 to 1.56 V | pgth |
 | Falling power-good threshold | nominal | 1.241 / 1.228 / 1.244 V | 1.2 to 1.4 V | pgfall |
-| Active quiescent current | 2.0 V rail, tt, carrier off | 6.30 uA, 2.41 uA of it in the bridge | at most 10 uA | iq |
+| Active quiescent current | 2.0 V rail, tt, carrier off | 6.26 uA, 2.41 uA of it in the bridge | at most 10 uA | iq |
 | Power-down current | 3.0 V rail, ff_hot | 0.166 uA | at most 1 uA | pdcurrent |
 | Power-down current | 3.0 V rail, tt | 0.074 uA | at most 0.1 uA (stretch) | pdcurrent |
-| Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 5.72 / 12.23 / 2.44 us | at most 20 us | wakeup |
-| Wake-up on a low rail | rail held at 1.52 V, ss_cold, 20 mismatch samples | 11.56 to 14.35 us | at most 20 us | wakelow |
-| PG after a release between the thresholds | rail held at 1.45 V | at most 0.14 mV | at most 0.1 V | wakebelow |
-| Wake-up from a rail left by sleep | 2.0 V peak, 15 kohm and 100 pF on VLOAD | 6.51 / 12.30 / 3.26 us | at most 20 us | wakeslept |
-| Largest voltage on any device, carrier onset | EMF for 3.0 V peak awake, ramped in over 20 us onto an empty rail | 2.83 / 2.87 / 2.76 V | at most 3.6 V | stress |
-| Largest voltage on any device, settled hold | same EMF, awake, no load | 3.17 / 2.94 / 3.16 V | at most 3.6 V | stress |
-| Largest voltage on any device, 6 us after PD entry | same EMF | 3.12 / 3.16 / 3.17 V | at most 3.6 V | stress |
-| Largest voltage on any device, asleep | same EMF, settled asleep; pins at 2.85 / 2.91 / 2.94 V peak | 2.99 / 3.07 / 3.08 V | at most 3.6 V | stress |
+| Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 7.75 / 11.39 / 3.50 us | at most 20 us | wakeup |
+| Wake-up on a low rail | rail held at 1.52 V, ss_cold, 20 mismatch samples | 10.43 to 16.36 us | at most 20 us | wakelow |
+| PG after a release between the thresholds | rail held at 1.45 V | at most 0.09 mV | at most 0.1 V | wakebelow |
+| Wake-up from a rail left by sleep | 2.0 V peak, 15 kohm and 100 pF on VLOAD | 5.94 / 10.28 / 4.09 us | at most 20 us | wakeslept |
+| Largest voltage on any device, carrier onset | EMF for 3.0 V peak awake, ramped in over 20 us onto an empty rail | 2.78 / 2.71 / 2.74 V | at most 3.6 V | stress |
+| Largest voltage on any device, settled hold | same EMF, awake, no load | 2.92 / 2.87 / 3.08 V | at most 3.6 V | stress |
+| Largest voltage on any device, 6 us after PD entry | same EMF | 3.12 / 3.10 / 3.08 V | at most 3.6 V | stress |
+| Largest voltage on any device, asleep | same EMF, asleep until its checks move under 4 mV in 20 cycles; pins at 2.87 / 2.85 / 2.86 V peak | 3.02 / 2.85 / 3.00 V | at most 3.6 V | stress |
 | VLOAD before power-good | empty rail, 15 kohm on VLOAD | 9.2 / 9.5 / 11.9 mV | within 0.1 V of 0 V | chip |
 | PDH on a rail ramp without VDDL | 20 us to 1.6 V, 20 mismatch samples, ss_cold | 0.34 to 0.37 V | at most 0.5 V | lsw |
 | PG after the comparator's bias stops | PG falling from IBC loss | 1.96 / 2.16 / 1.64 us | at most 5 us | biasloss |
-| Rail at READY | 2 V/ms rail ramp, 20 mismatch samples a corner | 0.71 to 0.75 / 0.81 to 0.96 / 0.61 to 0.64 V | at most 1.15 V | readylevel |
+| Rail at READY | 2 V/ms rail ramp, 20 mismatch samples a corner | 0.70 to 0.73 / 0.80 to 0.84 / 0.61 to 0.62 V | at most 1.15 V | readylevel |
 | Bias current at READY, against its final value | 2 V/ms rail ramp | 51 / 61 / 42 % | at least 85 %, unmet | readylevel |
-| Spread of the taps' rest level | sigma of 20 mismatch samples, NMOS / PMOS side | 4.4 / 7.5 / 3.4 mV, 5.7 / 9.7 / 4.2 mV | at most 15 mV | taps |
+| Spread of the taps' rest level | sigma of 20 mismatch samples, NMOS / PMOS side | 4.4 / 7.7 / 3.4 mV, 5.7 / 9.7 / 4.2 mV | at most 15 mV | taps |
 | Tap ratios VBN / VCN and (VSTORE - VBP) / (VSTORE - VCP) | 20 mismatch samples a corner | 0.5985 to 0.6016 | 0.57 to 0.63 | taps |
-| Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.351 / 1.387 / 1.332 V | at least 1.40 V, unmet | pgload |
-| Rail droop over a 20 us carrier loss asleep | chip bench, 1 nF store | 252 / 205 / 263 mV | none | chip |
-| Charge time, model against transistors | 1 nF from 0 V to PG, one EMF a corner for 2.0 V peak | 2.3 / 2.3 / 3.5 % | at most 15 % | model |
+| Lowest rail after power-good | 15 kohm and 100 pF on VLOAD | 1.351 / 1.388 / 1.332 V | at least 1.40 V, unmet | pgload |
+| Rail droop over a 20 us carrier loss asleep | chip bench, 1 nF store | 251 / 171 / 265 mV | none | chip |
+| Charge time, model against transistors | 1 nF from 0 V to PG, one EMF a corner for 2.0 V peak | 0.6 / 2.1 / 3.4 % | at most 15 % | model |
 
 The drawn core adds 87 fF of wiring to each NMOS floating gate and 166 fF to each PMOS floating gate, which the carrier bench prints from the extraction (fgn1_wiring_ff, fgp1_wiring_ff).
 
 ## Stability and start-up
 
-The macro has five feedback loops, and each has rows at tt, ss_cold and ff_hot. The four inside the blocks run on their block with its next stages as loads. Their loop gain comes from two AC runs with a test current into each of two nodes of the loop, so that no wire is cut and the loading stays as it is, and each bench adds a step transient. The fifth, the rail's loop through the PMOS tap, the tank and the store, is shown by steps of the whole macro with the carrier running.
+The macro has five feedback loops, and each has rows at tt, ss_cold and ff_hot. The figures below come from the clean-clone run that the README names, except where a line names single runs. The four inside the blocks run on their block with its next stages as loads. Their loop gain comes from two AC runs with a test current into each of two nodes of the loop, so that no wire is cut and the loading stays as it is, and each bench adds a step transient. The fifth, the rail's loop through the PMOS tap, the tank and the store, is shown by steps of the whole macro with the carrier running.
 
 | Loop | Figure | tt / ss_cold / ff_hot | Limit | Bench |
 |---|---|---|---|---|
@@ -110,7 +110,7 @@ The beta multiplier is the macro's one self-biased block. On a 100 us rail ramp 
 | Start-up | Conditions | tt / ss_cold / ff_hot | Limit | Bench |
 |---|---|---|---|---|
 | Bias on a rail ramp | 100 us ramp, from the core's half-current rail to READY | 2.81 / 8.00 / 0.83 us | at most 10 us | biasstart |
-| Bias after a PD release | release to READY | 3.95 / 7.81 / 1.93 us | at most 10 us | biasstart |
+| Bias after a PD release | release to READY, ss_cold from a single run | 3.95 / 7.81 / 1.93 us | at most 10 us | biasstart |
 | IBC after a PD release | peak against the final value | 109 / 113 / 115 % | at most 150 % | biasstart |
 | Bias on a slow ramp | 2 ms ramp, rail at READY, ff_hot | 0.613 V | at most 1.05 V | biasramp |
 | Taps after a rail step | 2.0 to 3.0 V, error 60 us later | 73 / 41 / 67 mV | at most 50 mV, unmet | tapstep |
@@ -121,7 +121,7 @@ A separate injector starts the core after a PD release and is stopped by a sense
 
 aalder/model.py is a behavioural model of the macro in numpy and scipy. Its parameters are fitted at each corner from block sweeps that the model bench runs on the extracted core, and it is compared with the transistors on one figure, the time to charge a 1 nF store from 0 V to power-good at 2.0 V peak.
 
-The carrier is one EMF per corner, the one that the carrier search finds for 2.0 V peak at the pins with the store charged and only the quiescent load. The same EMF drives the model and the transistor run. In an earlier run it was 0.1426 / 0.1491 / 0.1459 V (tt / ss_cold / ff_hot), a gain of 13.9 / 13.3 / 13.7 to the pins at that load; the run of the table below found 0.1433 / 0.1484 / 0.1460 V. Under the charge's heavier load the pins start near 1.0 V peak.
+The carrier is one EMF per corner, the one that the carrier search finds for 2.0 V peak at the pins with the store charged and only the quiescent load. The same EMF drives the model and the transistor run. In an earlier run it was 0.1426 / 0.1491 / 0.1459 V (tt / ss_cold / ff_hot), a gain of 13.9 / 13.3 / 13.7 to the pins at that load; the run of the table below found 0.1414 / 0.1484 / 0.1460 V. Under the charge's heavier load the pins start near 1.0 V peak.
 
 | Mechanism | Model | Fitted from |
 |---|---|---|
@@ -137,11 +137,11 @@ The charge leaves out the taps' rise after READY. With it the model came out 24 
 
 | Corner | READY, model / transistors | PG, model / transistors | charge_error_pct (at most 15 %) |
 |---|---|---|---|
-| tt | 5.07 / 5.24 us | 6.89 / 7.06 us | 2.3 |
-| ss_cold | 7.35 / 7.32 us | 10.81 / 11.07 us | 2.3 |
-| ff_hot | 3.28 / 3.54 us | 5.55 / 5.36 us | 3.5 |
+| tt | 5.05 / 5.13 us | 6.70 / 6.74 us | 0.6 |
+| ss_cold | 7.17 / 7.13 us | 9.65 / 9.86 us | 2.1 |
+| ff_hot | 3.21 / 3.40 us | 5.72 / 5.54 us | 3.4 |
 
-These come from the model bench in the clean-clone run that the README names, with the core extracted; the EMF was 0.1433 / 0.1484 / 0.1460 V there. The table of mechanisms above and the fitted values in it (G, R_th, X_th, tau_Q, the rms residuals) are from an earlier run of the same bench and were not reread for this version. The model is compared with the transistors at this one fitting point only.
+These come from the model bench in the clean-clone run that the README names, with the core extracted; the EMF was 0.1414 / 0.1484 / 0.1460 V there. The table of mechanisms above and the fitted values in it (G, R_th, X_th, tau_Q, the rms residuals) are from an earlier run of the same bench and were not reread for this version. The model is compared with the transistors at this one fitting point only.
 
 ## Layout
 
@@ -173,7 +173,7 @@ From -40 to 105 C at tt the rising threshold moves from 1.5028 to 1.5016 V and t
 
 ## Limitations
 
-- A 20 us carrier loss asleep drains 252 / 205 / 263 mV from a 1 nF store (chip), against 3.8 mV at tt in the clean-clone run before the sleep pump. With the PMOS side compensated asleep, the bridge and the cold-start pair pass charge back into the coil for about 1.5 us as the tank rings down, and the bridge then leaks about 1.7 uA until its gates are back at their taps (single chip runs at tt); the awake macro loses about 100 to 140 pC in the same ring-down. The specification sets no hold-up figure; the item is open in signoff/pending.
+- A 20 us carrier loss asleep drains 251 / 171 / 265 mV from a 1 nF store (chip), against 3.8 mV at tt in the clean-clone run before the sleep pump. With the PMOS side compensated asleep, the bridge and the cold-start pair pass charge back into the coil for about 1.5 us as the tank rings down, and the bridge then leaks about 1.7 uA until its gates are back at their taps (single chip runs at tt); the awake macro loses about 100 to 140 pC in the same ring-down. The specification sets no hold-up figure; the item is open in signoff/pending.
 - The rail dips to 1.332 V at ff_hot when a 15 kohm load connects at power-good, 88 mV above the falling threshold, against the 1.40 V that row pg_load_margin asks. The dip comes from the tuned coil's source impedance, not from the switch.
 - READY rises at 51 / 61 / 42 % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened.
 - 60 us after a 2.0 to 3.0 V rail step, the replicas' tops are still 73 / 41 / 67 mV (tt / ss_cold / ff_hot) off their levels, against the 50 mV that row pmos_tap_step asks; VCP is the slow one. The gate taps VBN and VBP, where the floating gates rest, are back within 2 mV at every corner. The current that the floating gates return through R_Q flows through the string's upper leg and offsets VCP, which settles in 80 to 95 us at tt. A PMOS side scaled 2.5 times met the row but moved vce and pce (doc/attempts/pmos_tap_step-5.md).
