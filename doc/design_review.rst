@@ -59,8 +59,8 @@ First review
      - READY by a 1.05 V rail, a start-up boost in the generator that stops
        within about 25 mV of the tap, and a 2 V/ms carrier ramp from 1.5 V.
      - The cold_start row at every corner; coldstart prints the rail at
-       READY, and biasstart the tap settling after READY. In the last
-       clean-clone run PG rose at 1.633 / 1.633 / 1.648 V peak, 69 / 65 /
+       READY, and biasstart the tap settling after READY. In a clean-clone
+       run of an earlier version PG rose at 1.633 / 1.633 / 1.648 V peak, 69 / 65 /
        85 us into the ramp, and the taps were within 50 mV 2.5 / 6.3 /
        0.9 us after READY (tt / ss_cold / ff_hot). The ramp starts at 1.5 V
        at the pins since the bench's gain was corrected (doc/failures.md);
@@ -343,7 +343,7 @@ signoff/pending.
        prints the simulated time at least every 30 s and ends with a table of
        its figures, units, limits and verdicts.
      - ``.ci/run`` runs ``make chip`` on its clean clone before the tests
-       (306 s in the clean-clone run, all four of its rows held);
+       (166 s in the clean-clone run, all four of its rows held);
        tests/test_chip.py reads a recorded table (tests/cases/chip_signoff.txt).
    * - RV-9
      - Wake-up at ss_cold took 15.4 us, 9.3 us of it in the switch, and was
@@ -353,7 +353,7 @@ signoff/pending.
        conducts, then a 0.9 Mohm limited current); the comparator's tail
        held at VSS asleep with a boost after the release and a settling hold;
        the divider cut at its top.
-     - Row wakeup: 5.72 / 12.23 / 2.44 us (tt / ss_cold / ff_hot, clean-clone run),
+     - Row wakeup: 7.75 / 11.39 / 3.50 us (tt / ss_cold / ff_hot, clean-clone run),
        against the plan's 14.2 us at ss_cold. Row wakeup_low_rail (rail
        1.52 V, 20 samples, ss_cold): 11.05 to 14.11 us. Row
        wake_below_threshold (rail 1.45 V): PG stays at most 0.00013 V.
@@ -373,9 +373,11 @@ signoff/pending.
        A sleep pump in the generator (38 fF from RF_P and two PMOS diodes,
        switched on by PDH) now draws VCP below the rail asleep, so VBP
        stays near its awake level. In the clean-clone run named in the
-       README: onset 2.83 / 2.87 / 2.76 V, hold 3.17 / 2.94 / 3.16 V, 6 us
-       after PD entry 3.12 / 3.16 / 3.17 V, asleep 2.99 / 3.07 / 3.08 V;
-       row device_stress 3.167 / 3.163 / 3.167 V, met at every corner. Its
+       README: onset 2.78 / 2.71 / 2.74 V, hold 2.92 / 2.87 / 3.08 V, 6 us
+       after PD entry 3.12 / 3.10 / 3.08 V, asleep 3.02 / 2.85 / 3.00 V;
+       row device_stress 3.122 / 3.105 / 3.080 V, met at every corner. The
+       asleep case now stops at 4 mV a chunk and may stop short of the
+       settled asleep level (stress_asleep_settling in signoff/pending). Its
        cost is a larger droop on a carrier loss asleep (DR-10).
    * - RV-11
      - No loop has a loop-gain run or a step response.
@@ -406,10 +408,10 @@ signoff/pending.
        cut, with the release given an injector of its own, is kept.
        bias_ready_level: the level detector's copies in strong inversion
        (doc/attempts/bias_ready_level-4.md), not kept.
-     - pgload, clean-clone run: lowest rail 1.357 / 1.395 / 1.333 V against 1.40 V, now
-       116 / 167 / 89 mV above the falling threshold (pgfall: 1.241 / 1.228 / 1.244 V), where
+     - pgload, clean-clone run: lowest rail 1.351 / 1.388 / 1.332 V against 1.40 V, now
+       110 / 160 / 88 mV above the falling threshold (pgfall: 1.241 / 1.228 / 1.244 V), where
        it was 64 / 114 / 32 mV; PG rose once at every corner.
-       biasstart, single runs: the release peak is 109 / 113 / 115 % (tt /
+       biasstart, clean-clone run: the release peak is 109 / 113 / 115 % (tt /
        ss_cold / ff_hot), so bias_release_overshoot is met; the pole gave
        231 / 204 / 287 % and the kick 454 % at ff_hot. The strong-inversion
        copies gave 93.5 to 95.1 % but raised READY at a rail of up to
@@ -429,7 +431,7 @@ signoff/pending.
      - Model not predictive.
      - Not yet done.
      - Open: model_charge_time holds at its fitting point only
-       (2.9 / 2.5 / 2.9 %, clean-clone run).
+       (0.6 / 2.1 / 3.4 %, clean-clone run).
    * - RV-15
      - The drawn core has no pin shapes, boundary, ABBA rows or collector
        ring, and no antenna check runs.
@@ -445,7 +447,7 @@ signoff/pending.
        figures of older runs are marked as such. tapstep runs in CI at
        the three corners as row pmos_tap_step, out of reach with three
        attempts (doc/attempts/pmos_tap_step-1 to -3).
-     - tapstep, single runs: 79 / 45 / 68 mV (tt / ss_cold / ff_hot)
+     - tapstep, clean-clone run: 73 / 41 / 67 mV (tt / ss_cold / ff_hot)
        against 50 mV, all of it in the replicas' tops; the gate taps VBN
        and VBP are back within 2 mV.
    * - RV-17
@@ -457,7 +459,7 @@ signoff/pending.
        has one state (tail and VDIV held). pgload's deck says why its
        fallback is harmless: every latch has one state there, and its
        optran runs 1 ms.
-     - In the clean-clone run named in the README signoff noted the transient fallback only for pgload, whose deck gives the reason. iq now holds the sleep pump's two nodes at the rail in its operating point and finds its DC solution: 6.30 uA at tt, 2.41 uA of it in the bridge, against 7.45 uA from the fallback's start in the run before.
+     - In the clean-clone run before the bias's repairs signoff noted the transient fallback only for pgload, whose deck gives the reason. In the clean-clone run named in the README it noted wakeup, wakelow, wakebelow and wakeslept again; the cause is not found (operating_point_fallback in signoff/pending). iq now holds the sleep pump's two nodes at the rail in its operating point and finds its DC solution: 6.30 uA at tt, 2.41 uA of it in the bridge, against 7.45 uA from the fallback's start in the run before.
    * - DR-11
      - Some blocks' rows would not see their drawing.
      - Layout unjudged.
@@ -467,8 +469,16 @@ signoff/pending.
    * - DR-12
      - CI would pass 120 CPU-minutes once every block is drawn.
      - CI budget.
-     - Not yet done.
-     - The clean-clone run took 139 CPU-minutes (25 min on eight cores), and a rerun with only the documents changed 147, over the 120 allowed; open in signoff/pending as ci_cpu_time.
+     - Whole-macro runs end once their figures are taken; chip lets its step
+       grow while the carrier is off, pgth slows its ramp at 1.42 V, and the
+       carrier searches start from the runs they kept. KLU, reltol 3e-4 and
+       a 1 ns step in stress were tried and not kept (doc/failures.md).
+     - The clean-clone run named in the README took 110.95 CPU-minutes
+       (21 min 32 s on eight cores) with the loop, rail-loop and tap-step
+       rows added, against the 85 asked. model, chip, pgload, coldstart and
+       wakeslept are within their lines; vce, pce, stress and the loops take
+       37.7 against 16 and the mismatch group 18.8 against 16. Open as
+       ci_budget_lines in signoff/pending.
    * - DR-13
      - The rail's loop through the PMOS tap, the tank and the store is
        missing from the loops.
@@ -497,7 +507,7 @@ signoff/pending.
      - The stress bench's entry and asleep cases at the awake 3.0 V peak
        field.
      - See RV-10: with the sleep pump, PD entry and the asleep case stay
-       at or under 3.17 V at every corner (clean-clone run named in the
+       at or under 3.12 V at every corner (clean-clone run named in the
        README).
 
 
