@@ -30,7 +30,6 @@ XMP13 armed pbias VSTORE VSTORE sg13_hv_pmos w=16u l=2u $ copy of the core curre
 * rose to 0.15 V at a 0.8 V rail, where XMP12 is near its threshold at ss and
 * -40 C, and on a 100 us ramp the core could not run before a 0.87 V rail.
 XC1 armed VSS cap_cmim w=10u l=10u $ 150 fF holds armed near 0.05 V on a ramp
-XMP14 armed pdhb VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.4u $ minimum, holds armed high asleep, where nothing else drives it
 
 * RELEASE START-UP
 * The injection flows through XMN1, so IBC follows it, and at a 2 V rail it alone

@@ -196,3 +196,10 @@ Figures come from single runs of loopgen and biasstart (`signoff sim`), schemati
 - XMSNL and XMSPL are now 0.5/8 um. The stops are 30 / 71 / 123 mV (NMOS) and 41 / 73 / 108 mV (PMOS) at ss_cold / tt / ff_hot, 20 to 40 and 29 to 51 mV over 20 samples at ss_cold, with at least 97 degrees of phase margin. The boost acts about 2 us later, so the taps settle within 50 mV after READY in 3.5 instead of 2.4 us at tt and 7.9 instead of 6.3 us at ss_cold. taps and pgth did not move.
 - The generator's operating point at ss_cold failed from the default start, and the transient fallback left the taps unsettled (ratio 0.67 instead of 0.60). loopgen sets nodesets near the ss_cold levels, the boosts' inverters at rest and `rshunt=1e13`; `rshunt=1e11` also converged but moved the PMOS ratio by 1 %. Every `alter` makes the next operating point start from scratch, so the deck runs its own `op` after each.
 - With the longer pull-ups the vce search at ss_cold found no steady run in eight (clean-clone run at faba2b5). Each run starts its taps from the DC operating point, and the carrier's onset pulled VSTORE - VBP from about 0.55 to 0.23 V. The boost, which now stops 40 mV short, left the rest to the slow tops, so the rail rose and fell back, and every 90-cycle run drifted 14 to 17 mV over its last 20 cycles against the 8 mV allowed. Carrying the taps' means into the next run's .ic made the pce search at tt wander instead, since the tops' means are not their settled levels. A run that has not settled is now followed by one twice as long, and at ss_cold the second, 180-cycle run drifted 3.4 mV and read 91.11 % (single run).
+
+## The wake benches' asleep operating point
+Figures come from single runs (`signoff sim`) and the clean-clone runs named, schematic blocks with the core extracted.
+
+- In the clean-clone run at 2a188b4 signoff noted that wakeup, wakelow, wakebelow and wakeslept reached their operating point only by ngspice's transient fallback, mostly at ss_cold, where the run before the bias's repairs noted pgload alone. Both repairs of this round broke it: with the old bias and the new generator wakebelow fell back at tt, and the new bias alone fell back at ss_cold. The boosts' inner nodes had no nodeset, and armed, no longer reset by PDH, floats asleep.
+- The four benches now set the boosts' and the bias's new nodes in their nodesets, which cleared wakebelow at tt but not at ss_cold.
+- A minimum PMOS that held armed high asleep cleared wakebelow, wakeup and wakeslept at ss_cold in single runs, but in the clean-clone run at 442400a railloop's search at ss_cold then found no run within 2 % of 2.0 V and iq fell back, so it was removed. In those single runs the wake-up times read longer than from the fallback's start (wakeup 15.99 against 11.39 us, wake_from_sleep 16.37 against 10.28 us, wakeup_low_rail up to 18.6 against 16.4 us at ss_cold), all under 20 us. The figures in CI therefore still come partly from the fallback's start (operating_point_fallback in signoff/pending).
