@@ -178,6 +178,7 @@ From -40 to 105 C at tt the rising threshold moves from 1.5028 to 1.5016 V and t
 - READY rises at 51 / 61 / 42 % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened.
 - 60 us after a 2.0 to 3.0 V rail step, the replicas' tops are still 73 / 41 / 67 mV (tt / ss_cold / ff_hot) off their levels, against the 50 mV that row pmos_tap_step asks; VCP is the slow one. The gate taps VBN and VBP, where the floating gates rest, are back within 2 mV at every corner. The current that the floating gates return through R_Q flows through the string's upper leg and offsets VCP, which settles in 80 to 95 us at tt. A PMOS side scaled 2.5 times met the row but moved vce and pce (doc/attempts/pmos_tap_step-5.md).
 - Asleep at full field the sleep pump keeps the PMOS taps, the gates and the rail moving for over 100 us. The stress bench's asleep case stops near 26 us at ss_cold; a run given 250 us read 3.05 V on the worst pair at 115 us, still rising by about 1 mV/us, under the 3.10 V at PD entry.
+- The wake benches at ss_cold still reach their asleep operating point by ngspice's transient fallback. In single runs that started settled, wake-up read up to 16.4 us and wake-up on a 1.52 V rail up to 18.6 us at ss_cold, 4 to 6 us longer than the table above, still under 20 us.
 - The vce and pce searches read 90-cycle runs that start their taps from the DC operating point, while the PMOS tap is still recovering from the carrier's onset. How far the figures move once the taps have settled is not measured yet.
 - The model meets its charge-time row at its one fitting point (2.3 to 3.5 %). At operating points that it was not fitted on, a review of an earlier version found it 29 to 46 % off in charge time and up to 47 points off in VCE, and the records' curves stand beside transistor points for that reason.
 - The items still open are listed in signoff/pending.
