@@ -39,8 +39,7 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 + v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)={vmid} v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)={vmid} v(VLOAD)=0
 + v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)={vmid} v(xdut.IBC)={vmid}
 + v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)={vmid} v(xdut.VCP)={vmid}
-+ v(xdut.xgen.PDHB)=0 v(xdut.xgen.SNN)=0 v(xdut.xgen.BNG)={vmid} v(xdut.xgen.SNP)={vmid} v(xdut.xgen.BPG)=0
-+ v(xdut.xbias.rearm)=0 v(xdut.xbias.sensed)={vmid} v(xdut.xbias.load)={vmid} v(xdut.xbias.armed)={vmid}
++ v(xdut.xgen.PDHB)=0
 * Only leakage defines the sleep pump's two nodes, so they are held at the
 * rail, where a long rest leaves them.
 .ic v(xdut.xgen.XPU)={vmid} v(xdut.xgen.NPU)={vmid}

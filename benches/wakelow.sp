@@ -37,8 +37,7 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 + v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)={vlow} v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)={vlow} v(VLOAD)=0
 + v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)={vlow} v(xdut.IBC)={vlow}
 + v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)={vlow} v(xdut.VCP)={vlow}
-+ v(xdut.xgen.PDHB)=0 v(xdut.xgen.SNN)=0 v(xdut.xgen.BNG)={vlow} v(xdut.xgen.SNP)={vlow} v(xdut.xgen.BPG)=0
-+ v(xdut.xbias.rearm)=0 v(xdut.xbias.sensed)={vlow} v(xdut.xbias.load)={vlow} v(xdut.xbias.armed)={vlow}
++ v(xdut.xgen.PDHB)=0
 * Only leakage defines the sleep pump's two nodes, so they are held at the
 * rail, where a long rest leaves them.
 .ic v(xdut.xgen.XPU)={vlow} v(xdut.xgen.NPU)={vlow}

@@ -44,8 +44,7 @@ SPRE PRE VSTORE PREC 0 SWPRE
 + v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)=1.6 v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)=1.6 v(VLOAD)=0
 + v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)=1.6 v(xdut.IBC)=1.6
 + v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)=1.6 v(xdut.VCP)=1.6
-+ v(xdut.xgen.PDHB)=0 v(xdut.xgen.SNN)=0 v(xdut.xgen.BNG)=1.6 v(xdut.xgen.SNP)=1.6 v(xdut.xgen.BPG)=0
-+ v(xdut.xbias.rearm)=0 v(xdut.xbias.sensed)=1.6 v(xdut.xbias.load)=1.6 v(xdut.xbias.armed)=1.6
++ v(xdut.xgen.PDHB)=0
 * Only leakage defines the sleep pump's two nodes, so they are held at the
 * rail, where a long rest leaves them.
 .ic v(xdut.xgen.XPU)=1.6 v(xdut.xgen.NPU)=1.6

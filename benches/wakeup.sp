@@ -37,8 +37,7 @@ XDUT RF_P RF_N VSTORE VLOAD 0 PD VDDL VREF PG aalder_top
 + v(xdut.xsw.EN)=0 v(xdut.xsw.GATE)={vrail} v(xdut.xsw.SENSE)=0 v(xdut.xsw.FAST)={vrail} v(VLOAD)=0
 + v(xdut.xbias.nbias)=0 v(xdut.xbias.pbias)={vrail} v(xdut.IBC)={vrail}
 + v(xdut.VBN)=0 v(xdut.VCN)=0 v(xdut.VBP)={vrail} v(xdut.VCP)={vrail}
-+ v(xdut.xgen.PDHB)=0 v(xdut.xgen.SNN)=0 v(xdut.xgen.BNG)={vrail} v(xdut.xgen.SNP)={vrail} v(xdut.xgen.BPG)=0
-+ v(xdut.xbias.rearm)=0 v(xdut.xbias.sensed)={vrail} v(xdut.xbias.load)={vrail} v(xdut.xbias.armed)={vrail}
++ v(xdut.xgen.PDHB)=0
 * Only leakage defines the sleep pump's two nodes, so they are held at the
 * rail, where a long rest leaves them.
 .ic v(xdut.xgen.XPU)={vrail} v(xdut.xgen.NPU)={vrail}

@@ -459,7 +459,7 @@ signoff/pending.
        has one state (tail and VDIV held). pgload's deck says why its
        fallback is harmless: every latch has one state there, and its
        optran runs 1 ms.
-     - In the clean-clone run before the bias's repairs signoff noted the transient fallback only for pgload, whose deck gives the reason. After this round's bias and generator repairs it noted wakeup, wakelow, wakebelow and wakeslept again, mostly at ss_cold. Nodesets of the new nodes clear wakebelow at tt; a pull-up holding armed high asleep cleared ss_cold in single runs but broke railloop's search and iq, and was removed (operating_point_fallback in signoff/pending, doc/failures.md). iq now holds the sleep pump's two nodes at the rail in its operating point and finds its DC solution: 6.30 uA at tt, 2.41 uA of it in the bridge, against 7.45 uA from the fallback's start in the run before.
+     - In the clean-clone run before the bias's repairs signoff noted the transient fallback only for pgload, whose deck gives the reason. After this round's bias and generator repairs it noted wakeup, wakelow, wakebelow and wakeslept again, mostly at ss_cold. Nodesets of the new nodes cleared wakebelow at tt but cost one wakelow sample its operating point; a pull-up holding armed high asleep cleared ss_cold in single runs but broke railloop's search and iq, and was removed (operating_point_fallback in signoff/pending, doc/failures.md). iq now holds the sleep pump's two nodes at the rail in its operating point and finds its DC solution: 6.30 uA at tt, 2.41 uA of it in the bridge, against 7.45 uA from the fallback's start in the run before.
    * - DR-11
      - Some blocks' rows would not see their drawing.
      - Layout unjudged.
