@@ -16,7 +16,7 @@ The rectifier core (aalder_rect: pass devices, control capacitors and R_Q) is dr
 
 ## Results
 
-The figures come from one clean-clone run of `.ci/run` (`make chip`, then `make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at commit 2a188b4, which precedes the documents' last update; it took 21 min 32 s on eight cores and 110.95 CPU-minutes, within the 120 that CI allows but over the 85 that would leave room for the drawn blocks (signoff/pending, ci_budget_lines). The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples, or the sigma of those samples where the row is held to a sigma. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending; bias_ready_level, pg_load_margin and pmos_tap_step are marked out of reach in signoff/aalder.toml with their attempts in doc/attempts. The macro's configuration therefore ends SIGNOFF OPEN, not signed off. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS. Of the four planted faults in tests/faults, three fail their rows in that run (two in circuits, one in the layout); the fourth, a divider tap one unit low, no longer leaves pg_falling's window and is listed as a miss in signoff/pending.
+The figures come from one clean-clone run of `.ci/run` (`make chip`, then `make test`, which runs `signoff run` on signoff/aalder.toml and signoff/aalder_rect.toml) at commit 2a188b4, which precedes the documents' last update; it took 21 min 32 s on eight cores and 110.95 CPU-minutes, within the 120 that CI allows but over the 85 that would leave room for the drawn blocks (signoff/pending, ci_budget_lines). A clean-clone run at 5c55d74, with the same code and later documents, ended the same way in 22 min 6 s and 115.60 CPU-minutes. The rectifier core is simulated from its extraction in every bench. The other blocks are schematics with estimated wire loads, so signoff labels the macro's rows "on the schematic". The corners are tt (27 C, VDDL 1.2 V), ss_cold (-40 C, 1.08 V) and ff_hot (105 C, 1.32 V). Sampled rows show the spread of their 20 mismatch samples, or the sigma of those samples where the row is held to a sigma. A dash marks a corner that the row does not set. Rows still missed are in signoff/pending; bias_ready_level, pg_load_margin and pmos_tap_step are marked out of reach in signoff/aalder.toml with their attempts in doc/attempts. The macro's configuration therefore ends SIGNOFF OPEN, not signed off. The drawn core is DRC clean and LVS matched, and its configuration ends SIGNOFF PASS. Of the four planted faults in tests/faults, three fail their rows in that run (two in circuits, one in the layout); the fourth, a divider tap one unit low, no longer leaves pg_falling's window and is listed as a miss in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
