@@ -203,3 +203,4 @@ Figures come from single runs (`signoff sim`) and the clean-clone runs named, sc
 - In the clean-clone run at 2a188b4 signoff noted that wakeup, wakelow, wakebelow and wakeslept reached their operating point only by ngspice's transient fallback, mostly at ss_cold, where the run before the bias's repairs noted pgload alone. Both repairs of this round broke it: with the old bias and the new generator wakebelow fell back at tt, and the new bias alone fell back at ss_cold. The boosts' inner nodes had no nodeset, and armed, no longer reset by PDH, floats asleep.
 - Nodesets of the boosts' and the bias's new nodes in the four benches cleared wakebelow at tt but not at ss_cold, and in the clean-clone run at 6cb51f5 one wakelow sample at ss_cold then found no operating point at all, so they were removed.
 - A minimum PMOS that held armed high asleep cleared wakebelow, wakeup and wakeslept at ss_cold in single runs, but in the clean-clone run at 442400a railloop's search at ss_cold then found no run within 2 % of 2.0 V and iq fell back, so it was removed. In those single runs the wake-up times read longer than from the fallback's start (wakeup 15.99 against 11.39 us, wake_from_sleep 16.37 against 10.28 us, wakeup_low_rail up to 18.6 against 16.4 us at ss_cold), all under 20 us. The figures in CI therefore still come partly from the fallback's start (operating_point_fallback in signoff/pending).
+- The wake benches' asleep operating point leaves the bias's armed node low, where a macro that has run keeps it at the rail, so at the release the ramp injector helps the release injector and READY comes early. In single runs at f199f31 whose decks start armed at the rail, wakeup read 15.99 against 11.39 us (READY 7.82 us after the release), wake_from_sleep 16.37 against 10.28 us and wakeup_low_rail 14.27 to 18.43 against 10.43 to 16.36 us at ss_cold. Decks that wake, run and sleep the macro first read within 0.05 us of these. The README and datasheet give these longer figures for ss_cold.
