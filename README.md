@@ -27,7 +27,7 @@ The figures come from one clean-clone run of `.ci/run` (`make chip`, then `make 
 | pg_threshold | min 1.44, max 1.56 V | 1.497 to 1.515 (20 samples) | 1.498 to 1.516 (20 samples) | 1.496 to 1.513 (20 samples) | pgth |
 | pd_current | max 1.0 uA | - | - | 0.1664 | pdcurrent |
 | pd_current_stretch (stretch) | max 0.1 uA | 0.07379 | - | - | pdcurrent |
-| wakeup | max 20 us | 7.753 | 15.99 (single run at f199f31 started with armed at the rail, as a macro that ran before its sleep keeps it; the CI run's start reads 11.39) | 3.504 | wakeup |
+| wakeup | max 20 us | 7.753 | 15.99 (macro that ran before its sleep, single run at f199f31, schematic with the core extracted). The CI run's start reads 11.39. | 3.504 | wakeup |
 | iq | max 10 uA | 6.263 | - | - | iq |
 | device_stress | max 3.6 V | 3.122 | 3.105 | 3.08 | stress |
 | function_tt | min 1.5 V | 1.865 | - | - | chip |
@@ -51,9 +51,9 @@ The figures come from one clean-clone run of `.ci/run` (`make chip`, then `make 
 | load_off_asleep | min -0.1, max 0.1 V | 0.0009889 | 0.0007821 | 0.001026 | chip |
 | pg_falling | min 1.2, max 1.4 V | 1.241 | 1.228 | 1.244 | pgfall |
 | pg_single_rise | min 1, max 1 | 1 | 1 | 1 | pgload |
-| wake_from_sleep | max 20 us | 5.941 | 16.37 (single run at f199f31 started with armed at the rail, as a macro that ran before its sleep keeps it; the CI run's start reads 10.28) | 4.086 | wakeslept |
+| wake_from_sleep | max 20 us | 5.941 | 16.37 (macro that ran before its sleep, single run at f199f31, schematic with the core extracted). The CI run's start reads 10.28. | 4.086 | wakeslept |
 | ls_powerup_low | max 0.5 V | - | 0.3395 to 0.3734 (20 samples) | - | lsw |
-| wakeup_low_rail | max 20 us | - | 14.27 to 18.43 (20 samples, single run at f199f31 started with armed at the rail, as a macro that ran before its sleep keeps it; the CI run's start reads 10.43 to 16.36) | - | wakelow |
+| wakeup_low_rail | max 20 us | - | 14.27 to 18.43 (20 samples, macro that ran before its sleep, single run at f199f31, schematic with the core extracted). The CI run's start reads 10.43 to 16.36. | - | wakelow |
 | wake_below_threshold | max 0.1 V | 7.512e-05 | 3.523e-05 | 9.278e-05 | wakebelow |
 | ready_mismatch | max 1.15 V | 0.7009 to 0.729 (20 samples) | 0.8015 to 0.8391 (20 samples) | 0.6058 to 0.6244 (20 samples) | readylevel |
 | taps_level_n (sigma of 20 samples) | max 15 mV | 4.433 | 7.689 | 3.413 | taps |

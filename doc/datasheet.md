@@ -69,10 +69,10 @@ Every figure below is from the clean-clone run of `.ci/run` that the README name
 | Active quiescent current | 2.0 V rail, tt, carrier off | 6.26 uA, 2.41 uA of it in the bridge | at most 10 uA | iq |
 | Power-down current | 3.0 V rail, ff_hot | 0.166 uA | at most 1 uA | pdcurrent |
 | Power-down current | 3.0 V rail, tt | 0.074 uA | at most 0.1 uA (stretch) | pdcurrent |
-| Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 7.75 / 15.99 / 3.50 us; ss_cold from a single run at f199f31 started with armed at the rail, as a macro that ran before its sleep keeps it, where the CI run's start reads 11.39 us | at most 20 us | wakeup |
-| Wake-up on a low rail | rail held at 1.52 V, ss_cold, 20 mismatch samples | 14.27 to 18.43 us, from a single run at f199f31 started with armed at the rail, as a macro that ran before its sleep keeps it, where the CI run's start reads 10.43 to 16.36 us | at most 20 us | wakelow |
+| Wake-up, PD release to VLOAD at 90 % | rail held at 2.0 / 1.6 / 3.0 V | 7.75 / 15.99 / 3.50 us, ss_cold from a macro that ran before its sleep (single run at f199f31, schematic with the core extracted). The CI run's start reads 11.39 us. | at most 20 us | wakeup |
+| Wake-up on a low rail | rail held at 1.52 V, ss_cold, 20 mismatch samples | 14.27 to 18.43 us from a macro that ran before its sleep (single run at f199f31, schematic with the core extracted). The CI run's start reads 10.43 to 16.36 us. | at most 20 us | wakelow |
 | PG after a release between the thresholds | rail held at 1.45 V | at most 0.09 mV | at most 0.1 V | wakebelow |
-| Wake-up from a rail left by sleep | 2.0 V peak, 15 kohm and 100 pF on VLOAD | 5.94 / 16.37 / 4.09 us; ss_cold from a single run at f199f31 started with armed at the rail, as a macro that ran before its sleep keeps it, where the CI run's start reads 10.28 us | at most 20 us | wakeslept |
+| Wake-up from a rail left by sleep | 2.0 V peak, 15 kohm and 100 pF on VLOAD | 5.94 / 16.37 / 4.09 us, ss_cold from a macro that ran before its sleep (single run at f199f31, schematic with the core extracted). The CI run's start reads 10.28 us. | at most 20 us | wakeslept |
 | Largest voltage on any device, carrier onset | EMF for 3.0 V peak awake, ramped in over 20 us onto an empty rail | 2.78 / 2.71 / 2.74 V | at most 3.6 V | stress |
 | Largest voltage on any device, settled hold | same EMF, awake, no load | 2.92 / 2.87 / 3.08 V | at most 3.6 V | stress |
 | Largest voltage on any device, 6 us after PD entry | same EMF | 3.12 / 3.10 / 3.08 V | at most 3.6 V | stress |
@@ -178,7 +178,7 @@ From -40 to 105 C at tt the rising threshold moves from 1.5028 to 1.5016 V and t
 - READY rises at 51 / 61 / 42 % of the final bias current on a 2 V/ms ramp (85 % is the aim). A detector that waited for about 84 % left READY low for good in 4 of 60 mismatch samples, so its margin was widened.
 - 60 us after a 2.0 to 3.0 V rail step, the replicas' tops are still 73 / 41 / 67 mV (tt / ss_cold / ff_hot) off their levels, against the 50 mV that row pmos_tap_step asks; VCP is the slow one. The gate taps VBN and VBP, where the floating gates rest, are back within 2 mV at every corner. The current that the floating gates return through R_Q flows through the string's upper leg and offsets VCP, which settles in 80 to 95 us at tt. A PMOS side scaled 2.5 times met the row but moved vce and pce (doc/attempts/pmos_tap_step-5.md).
 - Asleep at full field the sleep pump keeps the PMOS taps, the gates and the rail moving for over 100 us. The stress bench's asleep case stops near 26 us at ss_cold; a run given 250 us read 3.05 V on the worst pair at 115 us, still rising by about 1 mV/us, under the 3.10 V at PD entry.
-- The wake benches start asleep from an operating point, at ss_cold partly ngspice's transient fallback, in which the bias's armed node sits low; only leakage defines it asleep. At the release the ramp injector XMP12 then helps the release injector, and READY comes early. A macro that has run keeps armed at the rail through its sleep. The three ss_cold wake-up figures in the table therefore come from single runs at f199f31 (`signoff sim`, core extracted) whose decks start armed at the rail; the CI run's start reads them up to 6.1 us shorter. Decks that first wake the macro, run it awake and sleep it for 40 us read 15.96 us (wakeup) and 14.24 to 18.39 us (wakelow) in single runs at f199f31. At the three corners the wake-up is under 20 us. The row names no mismatch: over 20 mismatch samples at ss_cold such a macro woke in 14.1 to 17.8 / 13.0 to 16.8 / 11.6 to 15.6 us on rails held at 1.6 / 2.0 / 3.0 V (same kind of single runs). No more samples were run.
+- The wake benches start asleep from an operating point, at ss_cold partly ngspice's transient fallback, in which the bias's armed node sits low, because only leakage defines it asleep. At the release the ramp injector XMP12 then helps the release injector, and READY comes early. A macro that has run keeps armed at the rail through its sleep. The three ss_cold wake-up figures in the table therefore come from single runs at f199f31 (`signoff sim`, schematic with the core extracted) of decks that add armed at the rail to their `.ic` line, and the CI run's start reads them up to 6.1 us shorter. Decks that first wake the macro, run it awake and sleep it for 40 us read 15.96 us (wakeup) and 14.24 to 18.39 us (wakelow) in single runs at f199f31. At the three corners the wake-up is under 20 us. The row names no mismatch. Over 20 mismatch samples at ss_cold such a macro woke in 14.1 to 17.8 / 13.0 to 16.8 / 11.6 to 15.6 us on rails held at 1.6 / 2.0 / 3.0 V (same kind of single runs), and no more samples were run.
 - The vce and pce searches read 90-cycle runs that start their taps from the DC operating point, while the PMOS tap is still recovering from the carrier's onset. How far the figures move once the taps have settled is not measured yet.
 - The model meets its charge-time row at its one fitting point (2.3 to 3.5 %). At operating points that it was not fitted on, a review of an earlier version found it 29 to 46 % off in charge time and up to 47 points off in VCE, and the records' curves stand beside transistor points for that reason.
 - The items still open are listed in signoff/pending.
